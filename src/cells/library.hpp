@@ -1,0 +1,22 @@
+#pragma once
+
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "../geom/cell.hpp"
+
+namespace emcasc::cells {
+
+struct Generator {
+  std::string name;
+  std::function<geom::Cell()> build;
+};
+
+// Every cell of the library, in the order the views list them.
+const std::vector<Generator>& library();
+
+geom::Cell inverter(const std::string& name);
+geom::Cell tap(const std::string& name);
+
+}  // namespace emcasc::cells
