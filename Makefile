@@ -1,0 +1,64 @@
+# Emcasc standard cells for SKY130
+
+PYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+JOBS ?= $(shell nproc)
+VIEWS ?= gds,mag,lef
+CELLS = em_inv_1 em_tap_1
+CONFIG = signoff/emcasc.toml
+
+CMAKE_DIR = build/cmake
+
+.PHONY: all build views unit xor outline signoff check pending clean
+
+all: views
+
+# BUILD
+$(CMAKE_DIR)/CMakeCache.txt:
+	cmake -S . -B $(CMAKE_DIR) -DCMAKE_BUILD_TYPE=Release
+
+build: $(CMAKE_DIR)/CMakeCache.txt
+	cmake --build $(CMAKE_DIR) -j $(JOBS)
+
+# VIEWS
+views: $(CMAKE_DIR)/CMakeCache.txt
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target emgen
+	$(CMAKE_DIR)/emgen --out build --views $(VIEWS)
+
+# TESTS
+unit: build
+	cd $(CMAKE_DIR) && ctest --output-on-failure -j $(JOBS)
+
+# Magic writes its own GDS of each .mag, and every layer and label must equal ours.
+xor:
+	@rm -rf build/xor
+	@mkdir -p build/xor
+	@EMCASC_MAG=build/mag EMCASC_OUT=build/xor EMCASC_CELLS="$(CELLS)" \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/xor/mag_to_gds.tcl < /dev/null > build/xor/magic.log 2>&1 \
+	  || { cat build/xor/magic.log; echo "XOR test stopped: Magic did not write every cell"; exit 1; }
+	@$(PYTHON) tests/xor/xor_gds.py build/gds build/xor $(CELLS)
+
+# Stands in for signoff's size rows, which measure the bounding box of every layer.
+outline:
+	$(PYTHON) tests/outline/outline_check.py signoff/emcasc.limits.toml build/gds $(CELLS)
+
+# SIGN-OFF
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "PENDING (signoff/pending)"
+	@cat signoff/pending
+
+check:
+	@rm -f build/stages.txt; status=0; \
+	for stage in build unit views xor outline signoff; do \
+	  scripts/stage $$stage $(MAKE) --no-print-directory $$stage || { status=1; break; }; \
+	done; \
+	echo; echo "STAGE WALL TIMES"; cat build/stages.txt; echo; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,106 @@
+"""Cell height, width and area from the placement outline (prBoundary), held to the size rows of a limits file."""
+
+import argparse
+import os
+import sys
+import tomllib
+
+import klayout.db as db
+
+BOUNDARY = (235, 4)
+SIZES = {"height_um": "um", "width_um": "um", "area_um2": "um2"}
+TOLERANCE = 1e-9
+
+
+class OutlineError(Exception):
+    pass
+
+
+def size_rows(limits_path):
+    if not os.path.isfile(limits_path):
+        raise OutlineError(f"missing {limits_path}")
+    try:
+        with open(limits_path, "rb") as stream:
+            limits = tomllib.load(stream)
+    except tomllib.TOMLDecodeError as error:
+        raise OutlineError(f"cannot read {limits_path}: {error}") from error
+    rows = []
+    for row in limits.get("spec", []):
+        cell, _, quantity = row.get("figure", "").partition(".")
+        if quantity in SIZES:
+            if "min" not in row and "max" not in row:
+                raise OutlineError(f"{limits_path}: row {row.get('name')} has no bound")
+            rows.append(dict(row, cell=cell, quantity=quantity))
+    return rows
+
+
+def outline(path, name):
+    """(width, height, area) of the cell's one prBoundary rectangle, in um and um2."""
+    if not os.path.isfile(path):
+        raise OutlineError(f"missing {path}")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except Exception as error:  # KLayout raises RuntimeError for a stream it cannot parse
+        raise OutlineError(f"cannot read {path}: {error}") from error
+    if not layout.has_cell(name):
+        raise OutlineError(f"{path} has no cell {name}")
+    index = layout.find_layer(*BOUNDARY)
+    shapes = list(layout.cell(name).each_shape(index)) if index is not None else []
+    if len(shapes) != 1 or not shapes[0].is_box():
+        raise OutlineError(f"{name}: prBoundary {BOUNDARY[0]}/{BOUNDARY[1]} must be exactly one rectangle, "
+                           f"found {len(shapes)} shapes")
+    box = shapes[0].dbox
+    return {"width_um": box.width(), "height_um": box.height(), "area_um2": box.width() * box.height()}
+
+
+def judge(limits_path, gds_folder, cells):
+    """Lines to print, and the number of binding rows missed or cells that could not be read."""
+    rows = size_rows(limits_path)
+    lines, misses = [], 0
+    for name in cells:
+        try:
+            measured = outline(os.path.join(gds_folder, name + ".gds"), name)
+        except OutlineError as error:
+            lines.append(f"outline: {error}")
+            misses += 1
+            continue
+        mine = [row for row in rows if row["cell"] == name]
+        if not mine:
+            lines.append(f"outline: {name} has no size row in {limits_path}")
+            misses += 1
+        for row in mine:
+            value = round(measured[row["quantity"]], 6)
+            low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
+            held = low - TOLERANCE <= value <= high + TOLERANCE
+            verdict = "pass" if held else ("missed, stretch" if row.get("stretch") else "FAIL")
+            if not held and not row.get("stretch"):
+                misses += 1
+            bounds = f"{row.get('min', '')}..{row.get('max', '')}"
+            lines.append(f"outline: {row['name']} {row['figure']} = {value:g} {SIZES[row['quantity']]} "
+                         f"({bounds}) {verdict}")
+    return lines, misses
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("limits", help="the locked limits file")
+    parser.add_argument("gds", help="folder of the cells' GDS files")
+    parser.add_argument("cells", nargs="+")
+    arguments = parser.parse_args(argv)
+    try:
+        lines, misses = judge(arguments.limits, arguments.gds, arguments.cells)
+    except OutlineError as error:
+        print(f"outline: {error}")
+        print("outline check FAILED")
+        return 1
+    print("\n".join(lines))
+    if misses:
+        print(f"outline check FAILED: {misses} rows or cells")
+        return 1
+    print(f"outline check passed: {len(arguments.cells)} cells")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

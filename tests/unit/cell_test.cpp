@@ -1,0 +1,182 @@
+#include <boost/test/unit_test.hpp>
+
+#include "geom/cell.hpp"
+#include "geom/rules.hpp"
+
+using namespace emcasc::geom;
+
+namespace {
+
+// A diffusion contact whose cut sits at (500, 500) inside a diffusion with the given
+// enclosures on the left and right (every side rule) and below and above (axis rule).
+Cell diffusionContact(Coord sides, Coord ends) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("diff", cut.grown(sides, ends, sides, ends));
+  cell.rect("li1", cut.grown(0, 80, 0, 80));
+  return cell;
+}
+
+std::string messageOf(const Cell& cell) {
+  try {
+    cell.validate();
+  } catch (const GeometryError& error) {
+    return error.what();
+  }
+  return "";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_SUITE(drawing)
+
+BOOST_AUTO_TEST_CASE(shape_off_grid_is_refused) {
+  Cell cell("probe", 1380, 2380);
+  BOOST_CHECK_NO_THROW(cell.rect("poly", {615, 105, 765, 2275}));
+  BOOST_CHECK_THROW(cell.rect("poly", {615, 105, 765, 2276}), GeometryError);
+  BOOST_CHECK_THROW(cell.rect("poly", {612, 105, 765, 2275}), GeometryError);
+  BOOST_CHECK_THROW(Cell("probe", 1382, 2380), GeometryError);
+}
+
+BOOST_AUTO_TEST_CASE(unknown_layer_is_refused) {
+  Cell cell("probe", 1380, 2380);
+  BOOST_CHECK_THROW(cell.rect("metal1", {0, 0, 100, 100}), GeometryError);
+  BOOST_CHECK_THROW(cell.rect("pwell", {0, 0, 100, 100}), GeometryError);
+  BOOST_CHECK_THROW(cell.rect("li1", {100, 0, 100, 100}), GeometryError);
+}
+
+BOOST_AUTO_TEST_CASE(paths_are_manhattan_with_square_ends) {
+  Cell cell("probe", 1380, 2380);
+  cell.path("li1", {{230, 0}, {230, 500}, {690, 500}}, 170);
+  BOOST_TEST(areaOf(cell.region("li1")) == 170LL * 670 + 460LL * 170);
+  BOOST_CHECK_THROW(cell.path("li1", {{0, 0}, {100, 100}}, 170), GeometryError);
+  BOOST_CHECK_THROW(cell.path("li1", {{0, 0}, {0, 100}}, 165), GeometryError);
+  BOOST_CHECK_THROW(cell.path("li1", {{0, 0}}, 170), GeometryError);
+}
+
+BOOST_AUTO_TEST_CASE(cuts_take_their_size_from_the_rules) {
+  Cell cell("probe", 1380, 2380);
+  Box licon = cell.cut("licon1", {690, 1050});
+  BOOST_TEST(licon.width() == RuleTable::sky130()("licon.1"));
+  BOOST_TEST(licon.x0 == 605);
+  BOOST_CHECK_THROW(cell.cut("via", {690, 1050}), GeometryError);
+  BOOST_CHECK_THROW(cell.cut("licon1", {692, 1050}), GeometryError);
+}
+
+BOOST_AUTO_TEST_CASE(label_needs_a_centre_on_the_grid) {
+  Cell cell("probe", 1380, 2380);
+  BOOST_CHECK_NO_THROW(cell.pin({"A", "li1", {605, 1105, 775, 1275}}));
+  BOOST_CHECK_THROW(cell.pin({"B", "li1", {605, 1105, 780, 1275}}), GeometryError);
+  BOOST_CHECK_THROW(cell.pin({"A", "li1", {605, 765, 775, 935}}), GeometryError);
+  BOOST_CHECK_THROW(cell.pin({"C", "licon1", {605, 765, 775, 935}}), GeometryError);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(enclosures)
+
+BOOST_AUTO_TEST_CASE(diffusion_contact_at_the_limits_passes) {
+  BOOST_CHECK_NO_THROW(diffusionContact(40, 60).validate());
+}
+
+BOOST_AUTO_TEST_CASE(diffusion_contact_five_short_fails) {
+  BOOST_TEST(messageOf(diffusionContact(35, 60)).find("licon.5a") != std::string::npos);
+  BOOST_TEST(messageOf(diffusionContact(40, 55)).find("licon.5c") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(either_axis_may_carry_the_wider_enclosure) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("diff", cut.grown(60, 40, 60, 40));
+  cell.rect("li1", cut.grown(80, 0, 80, 0));
+  BOOST_CHECK_NO_THROW(cell.validate());
+}
+
+BOOST_AUTO_TEST_CASE(li_enclosure_five_short_fails) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("diff", cut.grown(40, 60, 40, 60));
+  cell.rect("li1", cut.grown(0, 75, 0, 80));
+  BOOST_TEST(messageOf(cell).find("li.5") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(poly_contact_draws_its_pads) {
+  Cell cell("probe", 2000, 2000);
+  cell.contact(ContactKind::Poly, {500, 500}, Axis::Horizontal);
+  BOOST_CHECK_NO_THROW(cell.validate());
+  BOOST_TEST(areaOf(cell.region("poly")) == 330LL * 270);
+  BOOST_TEST(areaOf(cell.region("npc")) == 370LL * 370);
+}
+
+BOOST_AUTO_TEST_CASE(poly_pad_five_short_fails) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("poly", cut.grown(75, 50, 80, 50));
+  cell.rect("li1", cut.grown(80, 0, 80, 0));
+  cell.rect("npc", cut.grown(100));
+  BOOST_TEST(messageOf(cell).find("licon.8") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(npc_five_short_fails) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("poly", cut.grown(80, 50, 80, 50));
+  cell.rect("li1", cut.grown(80, 0, 80, 0));
+  cell.rect("npc", cut.grown(100, 95, 100, 100));
+  BOOST_TEST(messageOf(cell).find("licon.15") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(mcon_met1_five_short_fails) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("mcon", {500, 500});
+  cell.rect("li1", cut);
+  cell.rect("met1", cut.grown(60, 25, 60, 30));
+  BOOST_TEST(messageOf(cell).find("m1.4") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(tap_contact_needs_its_axis_enclosure) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("tap", cut.grown(0, 115, 0, 120));
+  cell.rect("li1", cut.grown(0, 80, 0, 80));
+  BOOST_TEST(messageOf(cell).find("licon.7") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(cut_on_nothing_or_on_two_layers_fails) {
+  Cell alone("probe", 2000, 2000);
+  alone.contact(ContactKind::Diffusion, {500, 500}, Axis::Vertical);
+  BOOST_TEST(messageOf(alone).find("exactly one") != std::string::npos);
+
+  Cell both = diffusionContact(40, 60);
+  both.rect("poly", {300, 300, 700, 700});
+  BOOST_TEST(messageOf(both).find("exactly one") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(label_off_its_layer_fails) {
+  Cell cell("probe", 2000, 2000);
+  cell.rect("li1", {0, 0, 170, 170});
+  cell.pin({"A", "li1", {0, 0, 170, 170}});
+  BOOST_CHECK_NO_THROW(cell.validate());
+  cell.pin({"B", "li1", {10, 0, 180, 170}});
+  BOOST_TEST(messageOf(cell).find("label B") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(antenna)
+
+BOOST_AUTO_TEST_CASE(gate_and_diffusion_areas_follow_the_net) {
+  Cell cell("probe", 3000, 3000);
+  cell.rect("diff", {0, 0, 1000, 500});
+  cell.rect("poly", {400, -200, 550, 1200});
+  cell.contact(ContactKind::Poly, {475, 1000}, Axis::Horizontal);
+  cell.contact(ContactKind::Diffusion, {800, 250}, Axis::Vertical);
+  cell.pin({"G", "li1", {390, 915, 560, 1085}});
+  cell.pin({"D", "li1", {715, 165, 885, 335}});
+  BOOST_TEST(cell.antenna(cell.pinNamed("G")).gateArea == 0.075, boost::test_tools::tolerance(1e-9));
+  BOOST_TEST(cell.antenna(cell.pinNamed("G")).diffArea == 0.0);
+  BOOST_TEST(cell.antenna(cell.pinNamed("D")).diffArea == 0.225, boost::test_tools::tolerance(1e-9));
+  BOOST_TEST(cell.antenna(cell.pinNamed("D")).gateArea == 0.0);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
