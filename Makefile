@@ -35,13 +35,13 @@ xor:
 	@rm -rf build/xor
 	@mkdir -p build/xor
 	@EMCASC_MAG=build/mag EMCASC_OUT=build/xor EMCASC_CELLS="$(CELLS)" \
-	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/xor/mag_to_gds.tcl < /dev/null > build/xor/magic.log 2>&1 \
+	  $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) tests/checks/mag_to_gds.tcl < /dev/null > build/xor/magic.log 2>&1 \
 	  || { cat build/xor/magic.log; echo "XOR test stopped: Magic did not write every cell"; exit 1; }
-	@$(PYTHON) tests/xor/xor_gds.py build/gds build/xor $(CELLS)
+	@$(PYTHON) tests/checks/xor_gds.py build/gds build/xor $(CELLS)
 
 # Stands in for signoff's size rows, which measure the bounding box of every layer.
 outline:
-	$(PYTHON) tests/outline/outline_check.py signoff/emcasc.limits.toml build/gds $(CELLS)
+	$(PYTHON) tests/checks/outline_check.py signoff/emcasc.limits.toml build/gds $(CELLS)
 
 # SIGN-OFF
 signoff:

@@ -34,15 +34,18 @@ set num_threads=1
 option noinit
 let half = supply/2
 
+* XN AT 5 FF
 tran 1p 4n
 meas tran x_rise_xn5f trig v(b) val=$&half rise=1 targ v(x) val=$&half rise=1
 meas tran xn_fall_xn5f trig v(b) val=$&half rise=1 targ v(xn) val=$&half fall=1
 
+* XN AT 60 FF
 alter cxn = 60f
 tran 1p 4n
 meas tran x_rise_xn60f trig v(b) val=$&half rise=1 targ v(x) val=$&half rise=1
 meas tran xn_fall_xn60f trig v(b) val=$&half rise=1 targ v(xn) val=$&half fall=1
 
+* RESULTS
 let x_rise_xn5f_ps = tran1.x_rise_xn5f * 1e12
 let xn_fall_xn5f_ps = tran1.xn_fall_xn5f * 1e12
 let x_rise_xn60f_ps = x_rise_xn60f * 1e12

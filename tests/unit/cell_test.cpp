@@ -17,6 +17,17 @@ Cell diffusionContact(Coord sides, Coord ends) {
   return cell;
 }
 
+// A poly contact whose pad reaches `leftPad` past the cut on the left (80 elsewhere on that
+// axis) and whose npc reaches `npcBelow` past it below (100 elsewhere).
+Cell polyContact(Coord leftPad, Coord npcBelow) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("licon1", {500, 500});
+  cell.rect("poly", cut.grown(leftPad, 50, 80, 50));
+  cell.rect("li1", cut.grown(80, 0, 80, 0));
+  cell.rect("npc", cut.grown(100, npcBelow, 100, 100));
+  return cell;
+}
+
 std::string messageOf(const Cell& cell) {
   try {
     cell.validate();
@@ -109,21 +120,12 @@ BOOST_AUTO_TEST_CASE(poly_contact_draws_its_pads) {
 }
 
 BOOST_AUTO_TEST_CASE(poly_pad_five_short_fails) {
-  Cell cell("probe", 2000, 2000);
-  Box cut = cell.cut("licon1", {500, 500});
-  cell.rect("poly", cut.grown(75, 50, 80, 50));
-  cell.rect("li1", cut.grown(80, 0, 80, 0));
-  cell.rect("npc", cut.grown(100));
-  BOOST_TEST(messageOf(cell).find("licon.8") != std::string::npos);
+  BOOST_CHECK_NO_THROW(polyContact(80, 100).validate());
+  BOOST_TEST(messageOf(polyContact(75, 100)).find("licon.8") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(npc_five_short_fails) {
-  Cell cell("probe", 2000, 2000);
-  Box cut = cell.cut("licon1", {500, 500});
-  cell.rect("poly", cut.grown(80, 50, 80, 50));
-  cell.rect("li1", cut.grown(80, 0, 80, 0));
-  cell.rect("npc", cut.grown(100, 95, 100, 100));
-  BOOST_TEST(messageOf(cell).find("licon.15") != std::string::npos);
+  BOOST_TEST(messageOf(polyContact(80, 95)).find("licon.15") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(mcon_met1_five_short_fails) {

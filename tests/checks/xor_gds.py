@@ -6,24 +6,7 @@ import sys
 
 import klayout.db as db
 
-
-class XorError(Exception):
-    pass
-
-
-def read_cell(path, name):
-    if not os.path.isfile(path):
-        raise XorError(f"missing {path}")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:  # KLayout raises RuntimeError for a stream it cannot parse
-        raise XorError(f"cannot read {path}: {error}") from error
-    if not layout.has_cell(name):
-        raise XorError(f"{path} has no cell {name}")
-    if layout.dbu != 0.001:
-        raise XorError(f"{path} has a database unit of {layout.dbu} um, not 0.001")
-    return layout, layout.cell(name)
+from layout_input import LayoutInputError, read_cell
 
 
 def shapes_by_layer(layout, cell):
@@ -78,7 +61,7 @@ def main(argv=None):
         try:
             differences = compare(os.path.join(arguments.ours, name + ".gds"),
                                   os.path.join(arguments.theirs, name + ".gds"), name)
-        except XorError as error:
+        except LayoutInputError as error:
             failures.append(str(error))
             continue
         failures.extend(differences)

@@ -5,7 +5,7 @@ import os
 import sys
 import tomllib
 
-import klayout.db as db
+from layout_input import LayoutInputError, read_cell
 
 BOUNDARY = (235, 4)
 SIZES = {"height_um": "um", "width_um": "um", "area_um2": "um2"}
@@ -36,17 +36,12 @@ def size_rows(limits_path):
 
 def outline(path, name):
     """(width, height, area) of the cell's one prBoundary rectangle, in um and um2."""
-    if not os.path.isfile(path):
-        raise OutlineError(f"missing {path}")
-    layout = db.Layout()
     try:
-        layout.read(path)
-    except Exception as error:  # KLayout raises RuntimeError for a stream it cannot parse
-        raise OutlineError(f"cannot read {path}: {error}") from error
-    if not layout.has_cell(name):
-        raise OutlineError(f"{path} has no cell {name}")
+        layout, cell = read_cell(path, name)
+    except LayoutInputError as error:
+        raise OutlineError(str(error)) from error
     index = layout.find_layer(*BOUNDARY)
-    shapes = list(layout.cell(name).each_shape(index)) if index is not None else []
+    shapes = list(cell.each_shape(index)) if index is not None else []
     if len(shapes) != 1 or not shapes[0].is_box():
         raise OutlineError(f"{name}: prBoundary {BOUNDARY[0]}/{BOUNDARY[1]} must be exactly one rectangle, "
                            f"found {len(shapes)} shapes")

@@ -77,7 +77,7 @@ class XorTest(unittest.TestCase):
 
     def test_missing_file_fails(self):
         write_cell(self.ours, "em_probe", BASE)
-        with self.assertRaises(xor_gds.XorError):
+        with self.assertRaises(xor_gds.LayoutInputError):
             xor_gds.compare(os.path.join(self.ours, "em_probe.gds"),
                             os.path.join(self.theirs, "em_probe.gds"), "em_probe")
 
@@ -86,13 +86,13 @@ class XorTest(unittest.TestCase):
         garbled = os.path.join(self.theirs, "em_probe.gds")
         with open(garbled, "wb") as stream:
             stream.write(b"\x00\x06\x00\x02\x02\x58" + bytes(range(7, 200)))
-        with self.assertRaises(xor_gds.XorError):
+        with self.assertRaises(xor_gds.LayoutInputError):
             xor_gds.compare(os.path.join(self.ours, "em_probe.gds"), garbled, "em_probe")
 
     def test_wrong_cell_name_fails(self):
         write_cell(self.ours, "em_probe", BASE)
         write_cell(self.theirs, "em_probe", BASE, cell_name="nokit_probe")
-        with self.assertRaises(xor_gds.XorError):
+        with self.assertRaises(xor_gds.LayoutInputError):
             xor_gds.compare(os.path.join(self.ours, "em_probe.gds"),
                             os.path.join(self.theirs, "em_probe.gds"), "em_probe")
 

@@ -54,5 +54,6 @@ serves no magic package, and its netgen-lvs (1.5.133) is older than the machine'
 | cells | hand-written CDL schematics |
 | lef | committed LEF, written by emgen |
 | signoff | emcasc.toml, the locked emcasc.limits.toml, pending |
+| benches/review | schematic study decks for the second review of the plan |
 | tests | unit tests, the XOR test, the outline check, fault patches |
-| doc | template.rst, design_review.rst |
+| doc | template.rst, plan_amendments.rst, design_review.rst |
