@@ -220,3 +220,93 @@ for the plan, and the rules that answer them are in doc/plan_amendments.rst.
      - Open. The stage-1 header and footer must leak less, or the stored node must be held,
        before the cell is drawn.
      - Not built yet: review:detff_retention_fs, with skew:emcasc_skew.
+
+Review of the amendments
+------------------------
+
+One reviewer, given the requirements and the plan with doc/plan_amendments.rst, worked cases
+through each amendment in a scratch copy of the project. Figures marked as from a variant come
+from a scratch copy of the named study deck with the change given, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 34 10 20 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The size rows can never pass a release as 'tool:' rows
+     - spec reads em_inv_1 as 2.86 um high and 5.0336 um2, and a pending row does not hold an
+       item open at ``--release``. Keeping every layer inside the outline would need half rails,
+       rail cuts 0.095 um inside the edge with met1 reaching 0.325 um (one met1 track fewer),
+       and a tap whose nsdm band is 0.19 um wide inside its own cell, below nsd.1.
+     - blocks the mission
+     - Not taken: the design keeps its rails, wells and implants. The rows stand as 'tool:' rows
+       with the outline check in their place, and a release waits until signoff measures the
+       outline.
+     - emcasc:spec:em_inv_1_height, emcasc:spec:em_inv_1_area and
+       emcasc:spec:em_tap_1_height, with tests/checks/outline_check.py in `make check`.
+   * - 22
+     - Loading the complement at max_capacitance would fail signoff's arcs check
+     - signoff loads the other output with the arc's own load, or lighter, and allows 5%. A
+       table built with XN at the kit's 76.9 fF misses a 5 fF point by about 229% (827.7 ps
+       against 251.7 ps in dcvs_xor2_complement_load.sp at tt).
+     - breaks a requirement
+     - Three-dimensional tables indexed by the complement's load
+       (related_out_total_output_net_capacitance), which signoff simulates at the stated load.
+     - Not built yet: review:dcvs_complement_load.
+   * - 23
+     - "X and Y agree" had no threshold and no time
+     - At ss a clean capture of 0 leaves X2 at 1.889 V and Y2 at 0.671 V, so a half-supply test
+       calls every offset split, while N6 keeps only 47 mV of overdrive (detff_rise_hold.sp,
+       offset 400 ps).
+     - breaks a requirement
+     - One definition for the characteriser and the bench: Q stays within 10% of its rail while
+       1 uA pulls it the other way for 5 ns, from 1 ns after the latch closes.
+     - Not built yet: review:rising_hold_half_capture and review:floating_q_counts_correct.
+   * - 24
+     - min_pulse_width passed a latch that later loses its bit
+     - At ss with D toggled 2 ns after a 54.3 ps high pulse, P2 turns off 2.1 ns after the pulse,
+       and also at 57 ps. A 70 ps pulse keeps P2 on for 1.5 us (a variant of
+       detff_min_pulse.sp that toggles D after the pulse).
+     - breaks a requirement
+     - Search with D toggled after the closing edge under the definition of finding 23, and
+       publish timing arcs of timing_type min_pulse_width, which signoff simulates.
+     - Not built yet: review:min_pulse_width.
+   * - 25
+     - The bench could not read device thresholds
+     - The extracted netlist renumbers devices (em_inv_1's X0 and X1 against XN0 and XP0), so a
+       probe of @m.xff.xp2 voids every piso4 run. With a 0.5 ns low phase, N6 also read -13 mV
+       while Q held 5.9 mV (a variant of detff_rise_hold.sp).
+     - breaks a requirement
+     - The test current of finding 23 on the flip-flop's Q, with no threshold read.
+     - Not built yet: review:floating_q_counts_correct.
+   * - 26
+     - em_detff_1's retention is short at more corners than fs
+     - P2 turns off after 390 ns at ff, 1.80 V and 100 C, and after 348 ns at fs, 1.60 V and
+       100 C (detff_opaque_float.sp with its CORNER lines changed). With SP1 and SP2 as
+       pfet_01v8_hvt, P2 stays on for 5 us at both, for 3.4 to 3.5% more D to Q1 fall delay (a
+       variant of the same deck).
+     - breaks a requirement
+     - Open, with the hvt header as the first candidate, which needs an hvtp region in the
+       template.
+     - Not built yet: review:detff_retention_fs.
+   * - 27
+     - The new searches stretch the characterisation budget
+     - Hold over both prior values of Q and the pulse-width searches take em_detff_1 from 72 to
+       112 to 120 bisections a corner, about 33 minutes for both flip-flops at two corners on two
+       cores at 1 s a transient, against the plan's 12.
+     - costs time
+     - Re-budget from the timed em_detff_1 deck before the characteriser is fixed.
+     - Not built yet: budget:characterisation.
+
+The reviewer found these sound: six random six-row arrays of em_inv_1 and a variant with its
+diffusions 0.135 um from the side edges, in both flips with taps side by side and diagonal, gave
+no error in the kit's KLayout deck or Magic's full rules, and a diffusion planted 0.02 um from the
+edge gave 57 diff/tap.3 errors. The tap's psdm pocket encloses the p tap by 0.125 um and keeps
+0.38 um from a neighbour's psdm, and the n-well encloses the n tap by 0.335 um sideways. em_tap_1
+passes LVS with VPWR and VGND alone, and signoff's routed check ties the wells to the rails.

@@ -26,28 +26,36 @@ Template
 Characterisation
 ----------------
 
-- Each output arc of a DCVS cell is characterised with the complementary output loaded at that
-  output's max_capacitance, which the Liberty file publishes for every output pin. The X rise of
-  a DCVS gate waits for XN to fall, so its delay grows with the load on XN, and a table indexed
-  by X's own load alone would be optimistic. The kit comparison benches load both outputs with
-  10 fF.
-- Every hold search of em_detff_1, for L1 at the falling edge and for L2 at the rising edge, for
-  both data edges and for both values Q held before the edge, requires the closing latch's X and
-  Y to agree as well as Q to show no push-out. Either latch can close with X and Y split, and a
-  search whose Q does not have to switch sees no push-out at all.
+- The X rise of a DCVS gate waits for XN to fall, so its delay grows with the load on XN. Each
+  DCVS output arc therefore has three-dimensional delay, slew and energy tables, indexed by
+  input slew, the output's own load and the complementary output's load
+  (related_out_total_output_net_capacitance). OpenSTA then sees both loads, and signoff's arcs
+  check simulates each point at the loads that the table states. The kit comparison benches load
+  both outputs with 10 fF.
+- A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
+  of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output
+  mux, so the test reaches that latch's stage 2, and it moves a floating Q of up to 25 fF by
+  0.2 V, more than 10% of 1.60 V. The characteriser and the block bench share this definition.
+  The characteriser applies the current from 1 ns after the latch closes, and the block bench
+  over the last 5 ns of each held phase.
+- Every setup and hold search of em_detff_1, for L1 at the falling edge and L2 at the rising
+  edge, for both data edges and for both values that Q held before the edge, requires Q to show
+  no push-out and the closing latch to hold its bit. Either latch can close with X and Y split,
+  and a search whose Q does not have to switch sees no push-out at all.
 - The least high and low clock phase of em_detff_1 is measured for both data bits, with D
-  settled before the latch opens and opposite to the bit the latch stores. Both are published as
-  min_pulse_width in Liberty, as $width in the Verilog model and in the datasheet.
+  settled before the latch opens and opposite to the bit the latch stores, and with D toggled
+  again after the closing edge so that the latch must hold its bit as defined above. Both are
+  published as timing arcs with timing_type min_pulse_width, which signoff simulates, as $width
+  in the Verilog model and in the datasheet.
 
 Proof block bench
 -----------------
 
 - The retention run holds each clock phase with D opposite to the bit that the opaque latch
   stores, so that the leakage through the stage-1 header or footer works against the stored bit.
-- retention_errors and operation_errors also count a bit as wrong unless, at the end of the
-  phase, the opaque latch's X and Y keep the stage-2 device that drives the stored bit on (gate
-  overdrive above zero, with the threshold read from that device at the corner) and the other
-  stage-2 device off. A Q that floats at the right value counts as wrong.
+- retention_errors and operation_errors also count a bit as wrong unless the opaque latch holds
+  it as defined above, so a Q that floats at the right value counts as wrong. The bench reads no
+  device threshold, because the extracted netlist renumbers the devices.
 
 em_detff_1 before it is drawn
 -----------------------------
@@ -57,5 +65,9 @@ the cell's design must answer both before it is drawn.
 
 - Y reaches only VPWR less an nfet threshold through N1 (N4 in L2), so a stored 0 drives N3 (N6)
   with little overdrive and Q falls slowly.
-- With D opposite to a stored 1, the leakage of SP1 lifts X1 until P2 turns off, at fs and 100 C
-  well inside the 500 ns that the specification asks of retention.
+- With D opposite to a stored 1, the leakage of SP1 lifts X1 until P2 turns off, at fs and ff at
+  100 C well inside the 500 ns that the specification asks of retention. A pfet_01v8_hvt header
+  (SP1 and SP2) is the first candidate, at the cost of an hvtp region in the template.
+
+The hold searches over both prior values of Q and the pulse-width searches add about 40 to 48
+bisections per corner to em_detff_1, which the characterisation budget must absorb.
