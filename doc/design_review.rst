@@ -172,8 +172,9 @@ for the plan, and the rules that answer them are in doc/plan_amendments.rst.
        5 fF and 827.7 ps with XN at 60 fF at tt (415.3 and 1458.7 ps at ss), from
        dcvs_xor2_complement_load.sp.
      - breaks a requirement
-     - Characterise each output with its complement at the published max_capacitance, and load
-       both outputs with 10 fF in the comparison benches.
+     - Index each output's tables by the complement's load as well (finding 22 replaced the
+       first fix, the complement at max_capacitance), and load both outputs with 10 fF in the
+       comparison benches.
      - Not built yet: review:dcvs_complement_load, with cell:em_dcvs_xor2_1 and view:liberty.
    * - 16
      - Retention and operation figures counted a floating Q as correct
@@ -181,8 +182,8 @@ for the plan, and the rules that answer them are in doc/plan_amendments.rst.
        384.1 ns into the low phase and Q is left undriven near VPWR, from
        detff_opaque_float.sp with its CORNER lines set to fs and 100 C.
      - breaks a requirement
-     - Hold each phase with D opposite to the stored bit, and count a bit wrong unless X and Y
-       keep the right stage-2 device on.
+     - Hold each phase with D opposite to the stored bit, and count a bit wrong unless the latch
+       holds it against a test current on Q (findings 23 and 25 gave the test).
      - Not built yet: review:floating_q_counts_correct, with emcasc:spec:piso4_retention and
        emcasc:spec:piso4_operations.
    * - 17
@@ -192,8 +193,8 @@ for the plan, and the rules that answer them are in doc/plan_amendments.rst.
        push-out to see. With Q at 1 before the edge the same window stops Q part way, which a
        push-out search does catch. From detff_rise_hold.sp.
      - breaks a requirement
-     - Require the closing latch's X and Y to agree in every hold search, for both latches,
-       both data edges and both prior values of Q.
+     - Require the closing latch to hold its bit in every hold search, for both latches, both
+       data edges and both prior values of Q, under the test of finding 23.
      - Not built yet: review:rising_hold_half_capture, with cell:em_detff_1.
    * - 18
      - No least clock phase was published
