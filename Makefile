@@ -5,10 +5,9 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 VIEWS ?= gds,mag,lef
-CELLS = em_inv_1 em_tap_1
-CONFIG = signoff/emcasc.toml
-
 CMAKE_DIR = build/cmake
+CELLS = $(shell $(CMAKE_DIR)/emgen --list)
+CONFIG = signoff/emcasc.toml
 
 .PHONY: all build views unit xor outline signoff check pending clean
 

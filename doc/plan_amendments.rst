@@ -35,7 +35,7 @@ Characterisation
 - A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
   of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output
   mux, so the test reaches that latch's stage 2, and it moves a floating Q of up to 25 fF by
-  0.2 V, more than 10% of 1.60 V. The characteriser and the block bench share this definition.
+  0.2 V (1 uA for 5 ns into 25 fF), more than 10% of 1.60 V. The characteriser and the block bench share this definition.
   The characteriser applies the current from 1 ns after the latch closes, and the block bench
   over the last 5 ns of each held phase.
 - Every setup and hold search of em_detff_1, for L1 at the falling edge and L2 at the rising
@@ -70,4 +70,5 @@ the cell's design must answer both before it is drawn.
   (SP1 and SP2) is the first candidate, at the cost of an hvtp region in the template.
 
 The hold searches over both prior values of Q and the pulse-width searches add about 40 to 48
-bisections per corner to em_detff_1, which the characterisation budget must absorb.
+bisections per corner to em_detff_1 (finding 27 of doc/design_review.rst counts them), which
+the characterisation budget must absorb.

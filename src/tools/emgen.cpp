@@ -18,7 +18,9 @@ namespace {
 
 const char* usage =
     "usage: emgen --out DIR [--views gds,mag,lef] [--cell NAME]...\n"
-    "Writes DIR/gds/CELL.gds, DIR/mag/CELL.mag and DIR/lef/CELL.lef with DIR/lef/em7t.lef.\n";
+    "       emgen --list\n"
+    "Writes DIR/gds/CELL.gds, DIR/mag/CELL.mag and DIR/lef/CELL.lef with DIR/lef/em7t.lef,\n"
+    "or lists the library's cells.\n";
 
 const std::string generatorName = "emgen (src/tools/emgen.cpp)";
 
@@ -40,6 +42,11 @@ std::set<std::string> splitViews(const std::string& list) {
 
 int main(int argc, char** argv) {
   try {
+    if (argc == 2 && std::string(argv[1]) == "--list") {
+      for (const auto& generator : cells::library()) std::cout << generator.name << "\n";
+      return 0;
+    }
+
     std::string out;
     std::set<std::string> views = {"gds", "mag", "lef"};
     std::set<std::string> only;

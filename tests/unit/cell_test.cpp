@@ -7,13 +7,13 @@ using namespace emcasc::geom;
 
 namespace {
 
-// A diffusion contact whose cut sits at (500, 500) inside a diffusion with the given
-// enclosures on the left and right (every side rule) and below and above (axis rule).
-Cell diffusionContact(Coord sides, Coord ends) {
+// A licon cut at (500, 500) on `layer`, which reaches `sides` past the cut on the left and right
+// and `ends` below and above. li1 reaches `liBelow` below the cut and 80 above it.
+Cell liconOn(const std::string& layer, Coord sides, Coord ends, Coord liBelow = 80) {
   Cell cell("probe", 2000, 2000);
   Box cut = cell.cut("licon1", {500, 500});
-  cell.rect("diff", cut.grown(sides, ends, sides, ends));
-  cell.rect("li1", cut.grown(0, 80, 0, 80));
+  cell.rect(layer, cut.grown(sides, ends, sides, ends));
+  cell.rect("li1", cut.grown(0, liBelow, 0, 80));
   return cell;
 }
 
@@ -87,12 +87,12 @@ BOOST_AUTO_TEST_SUITE_END()
 BOOST_AUTO_TEST_SUITE(enclosures)
 
 BOOST_AUTO_TEST_CASE(diffusion_contact_at_the_limits_passes) {
-  BOOST_CHECK_NO_THROW(diffusionContact(40, 60).validate());
+  BOOST_CHECK_NO_THROW(liconOn("diff", 40, 60).validate());
 }
 
 BOOST_AUTO_TEST_CASE(diffusion_contact_five_short_fails) {
-  BOOST_TEST(messageOf(diffusionContact(35, 60)).find("licon.5a") != std::string::npos);
-  BOOST_TEST(messageOf(diffusionContact(40, 55)).find("licon.5c") != std::string::npos);
+  BOOST_TEST(messageOf(liconOn("diff", 35, 60)).find("licon.5a") != std::string::npos);
+  BOOST_TEST(messageOf(liconOn("diff", 40, 55)).find("licon.5c") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(either_axis_may_carry_the_wider_enclosure) {
@@ -104,11 +104,7 @@ BOOST_AUTO_TEST_CASE(either_axis_may_carry_the_wider_enclosure) {
 }
 
 BOOST_AUTO_TEST_CASE(li_enclosure_five_short_fails) {
-  Cell cell("probe", 2000, 2000);
-  Box cut = cell.cut("licon1", {500, 500});
-  cell.rect("diff", cut.grown(40, 60, 40, 60));
-  cell.rect("li1", cut.grown(0, 75, 0, 80));
-  BOOST_TEST(messageOf(cell).find("li.5") != std::string::npos);
+  BOOST_TEST(messageOf(liconOn("diff", 40, 60, 75)).find("li.5") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(poly_contact_draws_its_pads) {
@@ -137,11 +133,8 @@ BOOST_AUTO_TEST_CASE(mcon_met1_five_short_fails) {
 }
 
 BOOST_AUTO_TEST_CASE(tap_contact_needs_its_axis_enclosure) {
-  Cell cell("probe", 2000, 2000);
-  Box cut = cell.cut("licon1", {500, 500});
-  cell.rect("tap", cut.grown(0, 115, 0, 120));
-  cell.rect("li1", cut.grown(0, 80, 0, 80));
-  BOOST_TEST(messageOf(cell).find("licon.7") != std::string::npos);
+  BOOST_CHECK_NO_THROW(liconOn("tap", 0, 120).validate());
+  BOOST_TEST(messageOf(liconOn("tap", 0, 115)).find("licon.7") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_CASE(cut_on_nothing_or_on_two_layers_fails) {
@@ -149,7 +142,7 @@ BOOST_AUTO_TEST_CASE(cut_on_nothing_or_on_two_layers_fails) {
   alone.contact(ContactKind::Diffusion, {500, 500}, Axis::Vertical);
   BOOST_TEST(messageOf(alone).find("exactly one") != std::string::npos);
 
-  Cell both = diffusionContact(40, 60);
+  Cell both = liconOn("diff", 40, 60);
   both.rect("poly", {300, 300, 700, 700});
   BOOST_TEST(messageOf(both).find("exactly one") != std::string::npos);
 }
