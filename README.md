@@ -25,6 +25,10 @@ signoff/emcasc.limits.toml, which is the locked specification and is never edite
 last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
 signoff/pending, and no release is cut while that list holds a row.
 
+Every cell with devices is extracted with wire resistance (parasitics = "rc" in
+signoff/emcasc.toml), so the netlist that later checks and benches simulate carries it. em_tap_1
+keeps "c", because Magic's resistance extraction can fail on a cell with no MOS.
+
 ## Tools and packages
 
 The machine must provide these, on PATH or where named:
