@@ -9,6 +9,7 @@ Cell rowCell(const std::string& name, int sites, Implants implants) {
   const Coord width = sites * Template::siteWidth;
   const Coord height = Template::rowHeight;
   Cell cell(name, width, height);
+  cell.placeOn(Template::site());
 
   // OUTLINE
   cell.rect("prBoundary", cell.outline());

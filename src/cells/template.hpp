@@ -1,7 +1,6 @@
 #pragma once
 
 #include "../geom/cell.hpp"
-#include "../geom/lef.hpp"
 #include "../geom/rules.hpp"
 
 namespace emcasc::cells {

@@ -12,21 +12,29 @@ using namespace boost::polygon::operators;
 
 namespace {
 
-struct Enclosure {
-  std::string layer;
-  std::string everySide;  // rule for all four sides, empty for zero
-  std::string oneAxis;    // rule for both sides of one axis, empty for none
-};
-
 Coord ruleOrZero(const std::string& name) {
   return name.empty() ? 0 : RuleTable::sky130().value(name);
 }
 
-bool encloses(const Region& region, const Box& cut, const Enclosure& need) {
+// The least landing pad: `axis` on both sides of the wide axis, `all` on the other two.
+Box enclosureBox(const Box& cut, const Enclosure& need, Axis wide) {
   Coord all = ruleOrZero(need.everySide);
   Coord axis = need.oneAxis.empty() ? all : ruleOrZero(need.oneAxis);
-  return contains(region, cut.grown(axis, all, axis, all)) ||
-         contains(region, cut.grown(all, axis, all, axis));
+  return wide == Axis::Horizontal ? cut.grown(axis, all, axis, all) : cut.grown(all, axis, all, axis);
+}
+
+bool encloses(const Region& region, const Box& cut, const Enclosure& need) {
+  return contains(region, enclosureBox(cut, need, Axis::Horizontal)) ||
+         contains(region, enclosureBox(cut, need, Axis::Vertical));
+}
+
+std::string landingOf(ContactKind kind) {
+  switch (kind) {
+    case ContactKind::Diffusion: return "diff";
+    case ContactKind::Tap: return "tap";
+    case ContactKind::Poly: return "poly";
+    default: return "li1";
+  }
 }
 
 const Region emptyRegion(gtl::HORIZONTAL);
@@ -67,11 +75,11 @@ void Cell::path(const std::string& layer, const std::vector<Point>& points, Coor
 }
 
 Box Cell::cut(const std::string& layer, Point center) {
-  std::string sizeRule;
-  if (layer == "licon1") sizeRule = "licon.1";
-  else if (layer == "mcon") sizeRule = "ct.1";
-  else throw GeometryError("no cut rules for layer '" + layer + "'");
-  Coord size = RuleTable::sky130().value(sizeRule);
+  const CutRules* found = nullptr;
+  for (const auto& rules : RuleTable::sky130().cuts())
+    if (rules.cut == layer) found = &rules;
+  if (!found) throw GeometryError("no cut rules for layer '" + layer + "'");
+  Coord size = RuleTable::sky130().value(found->size);
   Box box{center.x - size / 2, center.y - size / 2, center.x + size / 2, center.y + size / 2};
   if (box.width() != size) throw GeometryError("cut at odd centre on " + layer);
   rect(layer, box);
@@ -80,24 +88,10 @@ Box Cell::cut(const std::string& layer, Point center) {
 }
 
 Box Cell::contact(ContactKind kind, Point center, Axis wide) {
-  const RuleTable& rules = RuleTable::sky130();
-  auto pad = [&](const Box& cut, Coord all, Coord axis) {
-    return wide == Axis::Horizontal ? cut.grown(axis, all, axis, all) : cut.grown(all, axis, all, axis);
-  };
-
-  if (kind == ContactKind::Mcon) {
-    Box box = cut("mcon", center);
-    rect("li1", pad(box, rules("ct.4"), rules("ct.4")));
-    rect("met1", pad(box, rules("m1.4"), rules("m1.5")));
-    return box;
-  }
-
-  Box box = cut("licon1", center);
-  rect("li1", pad(box, 0, rules("li.5")));
-  if (kind == ContactKind::Poly) {
-    rect("poly", pad(box, rules("licon.8"), rules("licon.8a")));
-    rect("npc", box.grown(rules("licon.15")));
-  }
+  const CutRules& rules = RuleTable::sky130().cutOn(landingOf(kind));
+  Box box = cut(rules.cut, center);
+  for (const auto& need : rules.enclosures)
+    if (need.layer != rules.landing || rules.contactDrawsLanding) rect(need.layer, enclosureBox(box, need, wide));
   return box;
 }
 
@@ -174,40 +168,65 @@ Antenna Cell::antenna(const Pin& pin) const {
 }
 
 void Cell::validate() const {
-  const Region& diffusion = region("diff");
-  const Region& tap = region("tap");
-  const Region& poly = region("poly");
+  const RuleTable& table = RuleTable::sky130();
+  std::string where = "cell " + name_ + ": ";
+
+  // OUTLINE
+  if (site_ && (height_ != site_->height || width_ % site_->width != 0))
+    throw GeometryError(where + "is not a whole number of " + site_->name + " sites");
+  const Region& boundary = region("prBoundary");
+  Region offOutline = boundary ^ regionOf(outline());
+  if (!boundary.empty() && !offOutline.empty())
+    throw GeometryError(where + "prBoundary is not the outline " + outline().text());
+
+  // IMPLANTS
+  // The implant decides a diffusion's type, so each diffusion and tap sits under exactly one.
+  Region active = region("diff") + region("tap");
+  Region unimplanted = active - (region("nsdm") + region("psdm"));
+  Region doubled = active & region("nsdm") & region("psdm");
+  if (!unimplanted.empty() || !doubled.empty())
+    throw GeometryError(where + "diffusion or tap not under exactly one of nsdm and psdm");
+  Region polyOnTap = region("poly") & region("tap");
+  if (!polyOnTap.empty()) throw GeometryError(where + "poly over tap");
+
+  // CUTS
+  std::map<std::string, Region> placed;
+  for (const auto& cut : cuts_) placed[cut.layer].insert(cut.box.rectangle());
+  for (const auto& rules : table.cuts()) {
+    Region stray = region(rules.cut) - placed[rules.cut];
+    if (!stray.empty()) throw GeometryError(where + rules.cut + " drawn outside a cut");
+  }
 
   for (const auto& cut : cuts_) {
-    std::string where = "cell " + name_ + ": " + cut.layer + " cut " + cut.box.text();
-    std::vector<Enclosure> needs;
-    if (cut.layer == "mcon") {
-      needs = {{"li1", "ct.4", ""}, {"met1", "m1.4", "m1.5"}};
-    } else {
-      bool onDiffusion = overlaps(diffusion, cut.box);
-      bool onTap = overlaps(tap, cut.box);
-      bool onPoly = overlaps(poly, cut.box);
-      if (onDiffusion + onTap + onPoly != 1)
-        throw GeometryError(where + " must land on exactly one of diff, tap and poly");
-      if (onDiffusion) needs = {{"diff", "licon.5a", "licon.5c"}};
-      if (onTap) needs = {{"tap", "", "licon.7"}};
-      if (onPoly) needs = {{"poly", "licon.8", "licon.8a"}, {"npc", "licon.15", ""}};
-      needs.push_back({"li1", "", "li.5"});
+    std::string what = where + cut.layer + " cut " + cut.box.text();
+    std::vector<const CutRules*> candidates;
+    std::vector<const CutRules*> landed;
+    std::string landings;
+    for (const auto& rules : table.cuts()) {
+      if (rules.cut != cut.layer) continue;
+      candidates.push_back(&rules);
+      landings += (landings.empty() ? "" : ", ") + rules.landing;
+      if (overlaps(region(rules.landing), cut.box)) landed.push_back(&rules);
     }
-    for (const auto& need : needs)
+    if (candidates.empty()) throw GeometryError(what + " has no cut rules");
+    if (candidates.size() > 1 && landed.size() != 1)
+      throw GeometryError(what + " must land on exactly one of " + landings);
+    const CutRules& rules = candidates.size() > 1 ? *landed.front() : *candidates.front();
+
+    for (const auto& need : rules.enclosures)
       if (!encloses(region(need.layer), cut.box, need)) {
-        std::string rules = need.everySide;
-        if (!need.oneAxis.empty()) rules += (rules.empty() ? "" : " and ") + need.oneAxis;
-        throw GeometryError(where + " is short of its " + need.layer + " enclosure (" + rules + ")");
+        std::string names = need.everySide;
+        if (!need.oneAxis.empty()) names += (names.empty() ? "" : " and ") + need.oneAxis;
+        throw GeometryError(what + " is short of its " + need.layer + " enclosure (" + names + ")");
       }
   }
 
+  // LABELS
   for (const auto& pin : pins_) {
     const LayerInfo& info = LayerTable::sky130().at(pin.layer);
     if (info.form == MagicForm::LabelOnly) continue;
     if (!contains(region(pin.layer), pin.label))
-      throw GeometryError("cell " + name_ + ": label " + pin.name + " " + pin.label.text() +
-                          " is not on " + pin.layer);
+      throw GeometryError(where + "label " + pin.name + " " + pin.label.text() + " is not on " + pin.layer);
   }
 }
 

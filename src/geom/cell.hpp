@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -15,6 +16,12 @@ enum class ContactKind {
   Tap,        // licon1 on tap
   Poly,       // licon1 on poly, in npc
   Mcon        // li1 to met1
+};
+
+struct Site {
+  std::string name;
+  Coord width = 0;
+  Coord height = 0;
 };
 
 enum class PinDirection { Input, Output, Inout };
@@ -47,6 +54,8 @@ class Cell {
   Coord width() const { return width_; }
   Coord height() const { return height_; }
   Box outline() const { return {0, 0, width_, height_}; }
+  const std::optional<Site>& site() const { return site_; }
+  void placeOn(const Site& site) { site_ = site; }
 
   // DRAWING
   void rect(const std::string& layer, const Box& box);
@@ -70,14 +79,15 @@ class Cell {
   Region pinShapes(const Pin& pin) const;
   Antenna antenna(const Pin& pin) const;
 
-  // Throws a GeometryError naming the first cut whose enclosure is short, a cut that
-  // lands on nothing, or a label off its layer.
+  // Throws a GeometryError naming the first rule that the drawing breaks. The writers only
+  // format, so every cell passes this before any of them runs.
   void validate() const;
 
  private:
   std::string name_;
   Coord width_;
   Coord height_;
+  std::optional<Site> site_;
   std::map<std::string, Region> regions_;
   std::vector<Cut> cuts_;
   std::vector<Pin> pins_;

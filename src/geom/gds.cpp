@@ -144,7 +144,6 @@ std::uint64_t gdsReal(double value) {
 }
 
 std::vector<std::uint8_t> gdsBytes(const Cell& cell) {
-  cell.validate();
   const LayerTable& table = LayerTable::sky130();
   Stream stream;
 

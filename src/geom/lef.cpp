@@ -46,10 +46,8 @@ std::string siteLefText(const Site& site, const std::string& generator) {
   return out.str();
 }
 
-std::string lefText(const Cell& cell, const Site& site, const std::string& generator) {
-  cell.validate();
-  if (cell.height() != site.height || cell.width() % site.width != 0)
-    throw GeometryError("cell " + cell.name() + " is not a whole number of " + site.name + " sites");
+std::string lefText(const Cell& cell, const std::string& generator) {
+  if (!cell.site()) throw GeometryError("cell " + cell.name() + " has no site for its LEF");
 
   std::ostringstream out;
   out << header(generator) << "\nMACRO " << cell.name() << "\n"
@@ -58,7 +56,7 @@ std::string lefText(const Cell& cell, const Site& site, const std::string& gener
       << "  ORIGIN 0.000 0.000 ;\n"
       << "  SIZE " << microns(cell.width()) << " BY " << microns(cell.height()) << " ;\n"
       << "  SYMMETRY X Y ;\n"
-      << "  SITE " << site.name << " ;\n";
+      << "  SITE " << cell.site()->name << " ;\n";
 
   std::map<std::string, Region> covered;
   std::vector<Pin> pins = cell.pins();

@@ -6,14 +6,8 @@
 
 namespace emcasc::geom {
 
-struct Site {
-  std::string name;
-  Coord width = 0;
-  Coord height = 0;
-};
-
 // `generator` names the program for the first line of the file.
-std::string lefText(const Cell& cell, const Site& site, const std::string& generator);
+std::string lefText(const Cell& cell, const std::string& generator);
 std::string siteLefText(const Site& site, const std::string& generator);
 void writeText(const std::string& text, const std::string& path);
 

@@ -53,13 +53,6 @@ std::vector<MagicPlane> magicPlanes(const Cell& cell) {
   Region lvtn = cell.region("lvtn");
 
   // The implant decides a diffusion's type and lvtn a transistor's.
-  Region unimplanted = (diffusion + tap) - (nsdm + psdm);
-  Region doubled = (diffusion + tap) & nsdm & psdm;
-  if (!unimplanted.empty() || !doubled.empty())
-    throw GeometryError("cell " + cell.name() + ": diffusion or tap not under exactly one of nsdm and psdm");
-  Region polyOnTap = poly & tap;
-  if (!polyOnTap.empty()) throw GeometryError("cell " + cell.name() + ": poly over tap");
-
   Region nActive = diffusion & nsdm;
   Region pActive = diffusion & psdm;
   Region nTap = tap & nsdm;
@@ -88,11 +81,6 @@ std::vector<MagicPlane> magicPlanes(const Cell& cell) {
   addTiles(active, "psubdiff", pTap - licon);
   addTiles(active, "poly", poly - diffusion - licon);
 
-  Region placed(gtl::HORIZONTAL);
-  for (const auto& [type, area] : active.tiles) placed += area;
-  Region stray = licon - placed;
-  if (!stray.empty()) throw GeometryError("cell " + cell.name() + ": licon1 cut off diff, tap and poly");
-
   Region mcon = cell.region("mcon");
   Region via = cell.region("via");
 
@@ -114,7 +102,6 @@ std::vector<MagicPlane> magicPlanes(const Cell& cell) {
 }
 
 std::string magText(const Cell& cell) {
-  cell.validate();
   std::ostringstream out;
   out << "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n";
 
@@ -146,9 +133,7 @@ std::string magText(const Cell& cell) {
     const Region& region = cell.region(layer.name);
     if (region.empty()) continue;
     if (layer.form == MagicForm::Boundary) {
-      std::vector<Box> boxes = rectanglesOf(region);
-      if (boxes.size() != 1) throw GeometryError("cell " + cell.name() + ": prBoundary must be one rectangle");
-      const Box& box = boxes.front();
+      const Box box = cell.outline();
       out << "string FIXED_BBOX " << magicUnits(box.x0) << " " << magicUnits(box.y0) << " "
           << magicUnits(box.x1) << " " << magicUnits(box.y1) << "\n";
     } else if (layer.form == MagicForm::Hint) {

@@ -70,6 +70,14 @@ const RuleTable& RuleTable::sky130() {
           {"m1.6", 83000},   // least met1 area
           {"nsd.10b", 70110},  // least n tap area
           {"psd.10b", 70110},  // least p tap area
+      },
+      {
+          // CUTS AND ENCLOSURES
+          {"licon1", "licon.1", "diff", false, {{"diff", "licon.5a", "licon.5c"}, {"li1", "", "li.5"}}},
+          {"licon1", "licon.1", "tap", false, {{"tap", "", "licon.7"}, {"li1", "", "li.5"}}},
+          {"licon1", "licon.1", "poly", true,
+           {{"poly", "licon.8", "licon.8a"}, {"npc", "licon.15", ""}, {"li1", "", "li.5"}}},
+          {"mcon", "ct.1", "li1", true, {{"li1", "ct.4", ""}, {"met1", "m1.4", "m1.5"}}},
       });
   return table;
 }
@@ -78,6 +86,12 @@ Coord RuleTable::value(const std::string& name) const {
   auto found = values_.find(name);
   if (found == values_.end()) throw GeometryError("unknown rule '" + name + "'");
   return found->second;
+}
+
+const CutRules& RuleTable::cutOn(const std::string& landing) const {
+  for (const auto& rules : cuts_)
+    if (rules.landing == landing) return rules;
+  throw GeometryError("no cut lands on '" + landing + "'");
 }
 
 long long RuleTable::area(const std::string& name) const {

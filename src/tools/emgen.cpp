@@ -75,11 +75,12 @@ int main(int argc, char** argv) {
     for (const auto& generator : cells::library()) {
       if (!only.empty() && !only.count(generator.name)) continue;
       geom::Cell cell = generator.build();
+      cell.validate();
       fs::path base = fs::path(out);
       if (views.count("gds")) geom::writeGds(cell, (base / "gds" / (cell.name() + ".gds")).string());
       if (views.count("mag")) geom::writeMag(cell, (base / "mag" / (cell.name() + ".mag")).string());
       if (views.count("lef"))
-        geom::writeText(geom::lefText(cell, site, generatorName), (base / "lef" / (cell.name() + ".lef")).string());
+        geom::writeText(geom::lefText(cell, generatorName), (base / "lef" / (cell.name() + ".lef")).string());
       ++written;
     }
     std::cout << "emgen: " << written << " cells written to " << out << "\n";

@@ -11,6 +11,7 @@ namespace {
 // and `ends` below and above. li1 reaches `liBelow` below the cut and 80 above it.
 Cell liconOn(const std::string& layer, Coord sides, Coord ends, Coord liBelow = 80) {
   Cell cell("probe", 2000, 2000);
+  cell.rect("nsdm", {0, 0, 2000, 2000});
   Box cut = cell.cut("licon1", {500, 500});
   cell.rect(layer, cut.grown(sides, ends, sides, ends));
   cell.rect("li1", cut.grown(0, liBelow, 0, 80));
@@ -97,6 +98,7 @@ BOOST_AUTO_TEST_CASE(diffusion_contact_five_short_fails) {
 
 BOOST_AUTO_TEST_CASE(either_axis_may_carry_the_wider_enclosure) {
   Cell cell("probe", 2000, 2000);
+  cell.rect("nsdm", {0, 0, 2000, 2000});
   Box cut = cell.cut("licon1", {500, 500});
   cell.rect("diff", cut.grown(60, 40, 60, 40));
   cell.rect("li1", cut.grown(80, 0, 80, 0));
@@ -147,6 +149,25 @@ BOOST_AUTO_TEST_CASE(cut_on_nothing_or_on_two_layers_fails) {
   BOOST_TEST(messageOf(both).find("exactly one") != std::string::npos);
 }
 
+BOOST_AUTO_TEST_CASE(licon_drawn_outside_a_cut_fails) {
+  Cell cell = liconOn("diff", 40, 60);
+  cell.rect("licon1", {1000, 1000, 1170, 1170});
+  BOOST_TEST(messageOf(cell).find("licon1 drawn outside a cut") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(contact_of_every_kind_passes_on_its_least_landing) {
+  // Diffusion and tap pads belong to the device, so the probe draws them at the least enclosure.
+  Cell cell("probe", 4000, 2000);
+  cell.rect("nsdm", {0, 0, 4000, 2000});
+  Box diffusion = cell.contact(ContactKind::Diffusion, {500, 500}, Axis::Vertical);
+  cell.rect("diff", diffusion.grown(40, 60, 40, 60));
+  Box tap = cell.contact(ContactKind::Tap, {1500, 500}, Axis::Vertical);
+  cell.rect("tap", tap.grown(0, 120, 0, 120));
+  cell.contact(ContactKind::Poly, {2500, 500}, Axis::Horizontal);
+  cell.contact(ContactKind::Mcon, {3500, 500}, Axis::Horizontal);
+  BOOST_CHECK_NO_THROW(cell.validate());
+}
+
 BOOST_AUTO_TEST_CASE(label_off_its_layer_fails) {
   Cell cell("probe", 2000, 2000);
   cell.rect("li1", {0, 0, 170, 170});
@@ -154,6 +175,60 @@ BOOST_AUTO_TEST_CASE(label_off_its_layer_fails) {
   BOOST_CHECK_NO_THROW(cell.validate());
   cell.pin({"B", "li1", {10, 0, 180, 170}});
   BOOST_TEST(messageOf(cell).find("label B") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(outline_and_implants)
+
+BOOST_AUTO_TEST_CASE(cell_off_its_site_fails) {
+  const Site site{"em7t", 460, 2380};
+  Cell whole("probe", 920, 2380);
+  whole.placeOn(site);
+  BOOST_CHECK_NO_THROW(whole.validate());
+
+  Cell wide("probe", 925, 2380);
+  wide.placeOn(site);
+  BOOST_TEST(messageOf(wide).find("whole number of em7t sites") != std::string::npos);
+
+  Cell tall("probe", 920, 2385);
+  tall.placeOn(site);
+  BOOST_TEST(messageOf(tall).find("whole number of em7t sites") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(boundary_off_the_outline_fails) {
+  Cell cell("probe", 920, 2380);
+  cell.rect("prBoundary", {0, 0, 920, 2380});
+  BOOST_CHECK_NO_THROW(cell.validate());
+
+  Cell shrunk("probe", 920, 2380);
+  shrunk.rect("prBoundary", {0, 0, 915, 2380});
+  BOOST_TEST(messageOf(shrunk).find("prBoundary") != std::string::npos);
+
+  Cell beyond("probe", 920, 2380);
+  beyond.rect("prBoundary", {0, 0, 920, 2385});
+  BOOST_TEST(messageOf(beyond).find("prBoundary") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(diffusion_needs_exactly_one_implant) {
+  Cell cell("probe", 1000, 1000);
+  cell.rect("diff", {100, 100, 500, 500});
+  BOOST_TEST(messageOf(cell).find("exactly one of nsdm and psdm") != std::string::npos);
+  cell.rect("nsdm", {0, 0, 1000, 1000});
+  BOOST_CHECK_NO_THROW(cell.validate());
+  cell.rect("psdm", {0, 0, 200, 200});
+  BOOST_TEST(messageOf(cell).find("exactly one of nsdm and psdm") != std::string::npos);
+}
+
+BOOST_AUTO_TEST_CASE(tap_needs_its_implant_and_no_poly) {
+  Cell cell("probe", 1000, 1000);
+  cell.rect("tap", {100, 100, 500, 500});
+  cell.rect("nsdm", {0, 0, 1000, 495});
+  BOOST_TEST(messageOf(cell).find("exactly one of nsdm and psdm") != std::string::npos);
+  cell.rect("nsdm", {0, 495, 1000, 1000});
+  BOOST_CHECK_NO_THROW(cell.validate());
+  cell.rect("poly", {200, 0, 350, 600});
+  BOOST_TEST(messageOf(cell).find("poly over tap") != std::string::npos);
 }
 
 BOOST_AUTO_TEST_SUITE_END()

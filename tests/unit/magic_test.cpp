@@ -69,22 +69,4 @@ BOOST_AUTO_TEST_CASE(text_has_properties_and_no_gds_reference) {
   BOOST_TEST(text.find("GDS_FILE") == std::string::npos);
 }
 
-BOOST_AUTO_TEST_CASE(diffusion_without_implant_is_refused) {
-  Cell cell("probe", 1000, 1000);
-  cell.rect("diff", {100, 100, 500, 500});
-  BOOST_CHECK_THROW(magicPlanes(cell), GeometryError);
-  cell.rect("nsdm", {0, 0, 1000, 1000});
-  BOOST_CHECK_NO_THROW(magicPlanes(cell));
-  cell.rect("psdm", {0, 0, 200, 200});
-  BOOST_CHECK_THROW(magicPlanes(cell), GeometryError);
-}
-
-BOOST_AUTO_TEST_CASE(poly_over_tap_is_refused) {
-  Cell cell("probe", 1000, 1000);
-  cell.rect("psdm", {0, 0, 1000, 1000});
-  cell.rect("tap", {100, 100, 500, 500});
-  cell.rect("poly", {200, 0, 350, 600});
-  BOOST_CHECK_THROW(magicPlanes(cell), GeometryError);
-}
-
 BOOST_AUTO_TEST_SUITE_END()
