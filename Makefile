@@ -1,5 +1,3 @@
-# Emcasc standard cells for SKY130
-
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,12 +1,15 @@
 Amendments to the plan
 ======================
 
-The plan is shared/architecture.md, and its first review is folded into it. This note holds the
-changes made since, each with its reason. doc/design_review.rst keeps the findings that led to
-them and the test or run that covers each.
+Emcasc is built on the em7t row with DCVS gates and one dual-edge flip-flop, em_detff_1, as the
+Emcasc architecture lays out. We have changed that plan in the places below, each under the
+section of the Emcasc architecture that it amends. doc/design_review.rst keeps the finding
+behind each change and the test or run that covers it.
 
 Template
 --------
+
+These amend the section Template.
 
 - The n-well reaches 0.19 um past both side edges as well as the top edge. A tap's n tap is
   0.145 um from its side edge, and at the end of a row nothing else widens the well, so Magic's
@@ -17,14 +20,22 @@ Template
   only at a corner break the implant width and spacing rules of the kit's KLayout deck.
 - em_tap_1 has VPWR and VGND as its only pins, as the kit's tap cell does, because it shorts VPB
   to VPWR and VNB to VGND. Every other cell has VPWR, VGND, VPB and VNB.
+
+Sign-off
+--------
+
+This amends the section Sign-off.
+
 - The size rows of the specification (height_um, area_um2) mean the cell's outline, the
   prBoundary rectangle that the LEF SIZE repeats. signoff's spec check measures the bounding box
-  of every drawn layer, which takes in the half rails and the overhangs shared with neighbours,
-  so those rows stand open as 'tool:' rows and tests/checks/outline_check.py judges the outline
-  in `make check`.
+  of every drawn layer, which takes in the half rails and the overhangs shared with neighbours.
+  Those rows therefore stand open as 'tool:' rows, and tests/checks/outline_check.py judges the
+  outline in `make check`.
 
 Characterisation
 ----------------
+
+These amend the sections Characterisation and DCVS gates.
 
 - The X rise of a DCVS gate waits for XN to fall, so its delay grows with the load on XN. Each
   DCVS output arc therefore has three-dimensional delay, slew and energy tables, indexed by
@@ -34,10 +45,11 @@ Characterisation
   both outputs with 10 fF.
 - A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
   of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output
-  mux, so the test reaches that latch's stage 2, and it moves a floating Q of up to 25 fF by
-  0.2 V (1 uA for 5 ns into 25 fF), more than 10% of 1.60 V. The characteriser and the block bench share this definition.
-  The characteriser applies the current from 1 ns after the latch closes, and the block bench
-  over the last 5 ns of each held phase.
+  mux, so the test reaches that latch's stage 2. The same current moves a floating Q of up to
+  25 fF by 0.2 V (1 uA for 5 ns into 25 fF), which is more than 10% of 1.60 V. The
+  characteriser and the block bench share this definition. The characteriser applies the
+  current from 1 ns after the latch closes, and the block bench over the last 5 ns of each held
+  phase.
 - Every setup and hold search of em_detff_1, for L1 at the falling edge and L2 at the rising
   edge, for both data edges and for both values that Q held before the edge, requires Q to show
   no push-out and the closing latch to hold its bit. Either latch can close with X and Y split,
@@ -51,6 +63,8 @@ Characterisation
 Proof block bench
 -----------------
 
+These amend the section Proof block.
+
 - The retention run holds each clock phase with D opposite to the bit that the opaque latch
   stores, so that the leakage through the stage-1 header or footer works against the stored bit.
 - retention_errors and operation_errors also count a bit as wrong unless the opaque latch holds
@@ -60,15 +74,17 @@ Proof block bench
 em_detff_1 before it is drawn
 -----------------------------
 
-Two weaknesses of the planned circuit showed in the schematic study decks in benches/review, and
-the cell's design must answer both before it is drawn.
+These amend the section em_detff_1. Two weaknesses of the planned circuit showed in the
+schematic study decks in benches/review, and the cell's design must answer both before it is
+drawn.
 
 - Y reaches only VPWR less an nfet threshold through N1 (N4 in L2), so a stored 0 drives N3 (N6)
   with little overdrive and Q falls slowly.
-- With D opposite to a stored 1, the leakage of SP1 lifts X1 until P2 turns off, at fs and ff at
-  100 C well inside the 500 ns that the specification asks of retention. A pfet_01v8_hvt header
-  (SP1 and SP2) is the first candidate, at the cost of an hvtp region in the template.
+- With D opposite to a stored 1, the leakage of SP1 lifts X1 until P2 turns off. At fs and ff
+  at 100 C that happens well inside the 500 ns that the specification asks of retention. A
+  pfet_01v8_hvt header (SP1 and SP2) is the first candidate, at the cost of an hvtp region in
+  the template.
 
 The hold searches over both prior values of Q and the pulse-width searches add about 40 to 48
-bisections per corner to em_detff_1 (finding 27 of doc/design_review.rst counts them), which
-the characterisation budget must absorb.
+bisections per corner to em_detff_1, which the characterisation budget must absorb. Finding 27
+of doc/design_review.rst counts them.

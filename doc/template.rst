@@ -3,9 +3,9 @@ The em7t template
 
 Every Emcasc cell sits on the em7t site, 0.46 um wide and 2.38 um high, which is seven met1
 pitches of 0.34 um. The row is denser than sky130_fd_sc_hd (2.72 um) and does not abut it.
-src/cells/template.hpp holds the values below. The fixed ones are the template's own choice,
-and every other value is worked out there from the kit's rules, so a change of rule moves it.
-tests/unit/template_test.cpp holds each worked value to the number in these tables.
+We fix a few values ourselves in src/cells/template.hpp and work every other one out there from
+the kit's rules, so a change of rule moves it. tests/unit/template_test.cpp holds each worked
+value to the number in these tables.
 
 Coordinates are in um from the cell's lower left corner. VGND runs along y = 0 and VPWR
 along y = 2.38. The next row is flipped, so it shares a rail and its well or substrate half.
@@ -20,13 +20,12 @@ Site                      em7t, 0.46 x 2.38, CLASS CORE,        lef/em7t.lef
                           SYMMETRY Y
 met1 tracks               horizontal, offset 0.17, pitch 0.34   seven a row, five clear of the rails
 li1 and met2 tracks       vertical, offset 0.23, pitch 0.46     as the kit's platform
-Pin access                a 0.17 um square of li1 round a       the router lands an mcon there
-                          crossing x = 0.23 + 0.46i,
-                          y = 0.17 + 0.34j with j from 1 to 5
+Pin access                0.17 um li1 square on a crossing      the router lands an mcon there
 ========================  ====================================  ==================================
 
-The met1 rails cover the tracks at y = 0.17 and 2.21, so a pin is reached on the five tracks
-between them.
+The track crossings lie at x = 0.23 + 0.46i and y = 0.17 + 0.34j. The met1 rails cover the
+tracks at y = 0.17 and 2.21, so a pin is reached on the five tracks between them (j from 1
+to 5).
 
 Rails, well and implants
 ------------------------
@@ -37,16 +36,16 @@ Item                          Value                                 Rule or reas
 met1 rails                    0.48 wide, centred on y = 0 and 2.38  template
 li1 rails                     0.17 wide, centred on the same edges  li.1
 mcon on the rails             one at every site, x = 0.23 + 0.46i   ct.1, ct.2 (0.29 between cuts)
-n-well                        y from 1.19 to 2.57, and 0.19 past    template (half the row), as the kit's
-                              each side edge                        overhang
+n-well                        y from 1.19 to 2.57                   template (half the row)
 nsdm (logic cells)            y from -0.19 to 1.245, full width     nsd.1 / 2 past the edge
 psdm (logic cells)            y from 1.245 to 2.57, full width      licon.9 above the poly cut
 lvtn (cells with nfets)       y from -0.19 to 1.03, full width      lvtn.4b above the highest n gate
 areaid.standardc, prBoundary  the cell's outline                    Magic's MASKHINTS_STDCELL, FIXED_BBOX
 ============================  ====================================  =====================================
 
-The n-well reaches 0.19 um past the side edges so that a tap's n tap, 0.145 um from its side
-edge, is enclosed by 0.18 um (diff/tap.10) even at the end of a row.
+The n-well also reaches 0.19 um past each side edge, as the kit's does. A tap's n tap lies
+0.145 um from its side edge, and the overhang keeps its enclosure at 0.18 um (diff/tap.10)
+even at the end of a row.
 
 Diffusion limits and the poly-contact band
 ------------------------------------------
@@ -56,17 +55,16 @@ Item                          Value           Rule
 ============================  ==============  ================================================
 n diffusion bottom            0.235           template
 n diffusion top               at most 0.85    diff/tap.9 (0.34 to the n-well at 1.19)
-n diffusion top, beside a     at most 0.775   licon.14 (0.19 to the poly cut)
-poly contact
+n diffusion top by a contact  at most 0.775   licon.14 (0.19 to the poly cut)
 p diffusion bottom            at least 1.37   diff/tap.8 (0.18 inside the n-well)
 p diffusion top               at most 2.145   template (mirror of the n bottom)
-Input poly cut                y 0.965 to      licon.9 with psdm.5a in Magic's full rules
-                              1.135           (0.235 to p diffusion)
+Input poly cut                0.965 to 1.135  licon.9 with psdm.5a (0.235 to p diffusion)
 Implant edge                  1.245           licon.9 (0.11 from the poly cut to psdm)
 ============================  ==============  ================================================
 
-The widest single devices are therefore 0.615 um (n) and 0.775 um (p), and an nfet that has a
-poly contact above it is at most 0.54 um wide. Every device is nfet_01v8_lvt or pfet_01v8 with
+The 0.235 um from the poly cut to p diffusion is licon.9 with psdm.5a as Magic's full rules
+join them. The widest single devices are therefore 0.615 um (n) and 0.775 um (p), and an nfet
+that has a poly contact above it is at most 0.54 um wide. Every device is nfet_01v8_lvt or pfet_01v8 with
 L = 0.15 um and W of at least 0.42 um, because the kit's models have no bin below that.
 
 A poly contact carries a poly pad 0.08 um past the cut on two opposite sides and 0.05 um on the
@@ -76,7 +74,8 @@ others (licon.8, licon.8a), an li1 pad 0.08 um past it on two opposite sides (li
 Side margins
 ------------
 
-Every layer stops half its spacing rule short of a side edge, so any two cells abut in any flip.
+We stop every layer half its spacing rule short of a side edge, so any two cells abut in any
+flip.
 Only the rails, the implants, lvtn and the n-well reach the side edges, and those join their
 neighbour's.
 
@@ -113,12 +112,13 @@ Cells so far
 The areas are the prBoundary areas that the outline check prints in `make check`, and the
 figure em_inv_1.area_um2 that signoff's lvs check reports agrees.
 
-==========  =====  ===========  ================================================
+==========  =====  ===========  ==========================
 Cell        Sites  Area (um2)   Devices
-==========  =====  ===========  ================================================
-em_inv_1    3      3.2844       nfet_01v8_lvt W 0.54, pfet_01v8 W 0.775, L 0.15
+==========  =====  ===========  ==========================
+em_inv_1    3      3.2844       nfet_01v8_lvt, pfet_01v8
 em_tap_1    1      1.0948       none
-==========  =====  ===========  ================================================
+==========  =====  ===========  ==========================
 
-The gate of em_inv_1 runs on the middle track. A is reached at (0.69, 0.85) and (0.69, 1.19),
+em_inv_1 has an nfet of W 0.54 um and a pfet of W 0.775 um, both with L 0.15 um. Its gate runs
+on the middle track. A is reached at (0.69, 0.85) and (0.69, 1.19),
 and Y at x = 1.15 on every free track.

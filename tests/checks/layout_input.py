@@ -1,5 +1,3 @@
-"""Reads one cell of a GDS file, or says plainly why it cannot."""
-
 import os
 
 import klayout.db as db

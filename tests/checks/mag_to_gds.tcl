@@ -1,6 +1,3 @@
-# Magic reads each cell's .mag and writes its own GDS of it.
-# Environment: EMCASC_MAG (folder of .mag files), EMCASC_OUT (folder for GDS), EMCASC_CELLS (names).
-
 set failed 0
 foreach cell $env(EMCASC_CELLS) {
     set source [file join $env(EMCASC_MAG) $cell.mag]

@@ -1,5 +1,3 @@
-"""Cell height, width and area from the placement outline (prBoundary), held to the size rows of a limits file."""
-
 import argparse
 import os
 import sys

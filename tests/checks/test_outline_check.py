@@ -1,5 +1,3 @@
-"""Tests of the outline check on small layouts and limits written here."""
-
 import os
 import sys
 import tempfile

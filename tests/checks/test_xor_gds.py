@@ -1,5 +1,3 @@
-"""Tests of the XOR script on small layouts written here."""
-
 import os
 import sys
 import tempfile

@@ -1,5 +1,3 @@
-"""XOR of our GDS against Magic's GDS of the same cell, on every layer and label."""
-
 import argparse
 import os
 import sys
