@@ -199,21 +199,16 @@ void Cell::validate() const {
 
   for (const auto& cut : cuts_) {
     std::string what = where + cut.layer + " cut " + cut.box.text();
-    std::vector<const CutRules*> candidates;
     std::vector<const CutRules*> landed;
     std::string landings;
     for (const auto& rules : table.cuts()) {
       if (rules.cut != cut.layer) continue;
-      candidates.push_back(&rules);
       landings += (landings.empty() ? "" : ", ") + rules.landing;
       if (overlaps(region(rules.landing), cut.box)) landed.push_back(&rules);
     }
-    if (candidates.empty()) throw GeometryError(what + " has no cut rules");
-    if (candidates.size() > 1 && landed.size() != 1)
-      throw GeometryError(what + " must land on exactly one of " + landings);
-    const CutRules& rules = candidates.size() > 1 ? *landed.front() : *candidates.front();
+    if (landed.size() != 1) throw GeometryError(what + " must land on exactly one of " + landings);
 
-    for (const auto& need : rules.enclosures)
+    for (const auto& need : landed.front()->enclosures)
       if (!encloses(region(need.layer), cut.box, need)) {
         std::string names = need.everySide;
         if (!need.oneAxis.empty()) names += (names.empty() ? "" : " and ") + need.oneAxis;

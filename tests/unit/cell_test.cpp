@@ -149,6 +149,13 @@ BOOST_AUTO_TEST_CASE(cut_on_nothing_or_on_two_layers_fails) {
   BOOST_TEST(messageOf(both).find("exactly one") != std::string::npos);
 }
 
+BOOST_AUTO_TEST_CASE(mcon_on_no_li1_fails) {
+  Cell cell("probe", 2000, 2000);
+  Box cut = cell.cut("mcon", {500, 500});
+  cell.rect("met1", cut.grown(60, 30, 60, 30));
+  BOOST_TEST(messageOf(cell).find("exactly one of li1") != std::string::npos);
+}
+
 BOOST_AUTO_TEST_CASE(licon_drawn_outside_a_cut_fails) {
   Cell cell = liconOn("diff", 40, 60);
   cell.rect("licon1", {1000, 1000, 1170, 1170});
