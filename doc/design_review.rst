@@ -118,10 +118,10 @@ errors and mode changes, and for budgets.
     start from their neighbour's result, setup and hold share transients, flip-flop decks split
     by clock edge, and em_detff_1's deck is timed first.
 11. Five fault entries at 17 minutes each of build, characterisation and routing do not fit. The
-    gds_record_off_by_one entry rebuilds emgen and the GDS alone. Its faults check took 39 s in
-    the .ci/run of a fresh clone pinned to two cores, after the review repairs. The layout
-    faults are not built yet (fault:xor2_pfet_gates_swapped, fault:detff_n4_on_clk_logic,
-    fault:detff_n4_on_clk_capture and fault:detff_sn1_on_clkb).
+    gds_record_off_by_one entry rebuilds emgen and the GDS alone. Its faults check took 39 s and
+    44 s in two .ci/run runs of fresh clones pinned to two cores, after the review repairs. The
+    layout faults are not built yet (fault:xor2_pfet_gates_swapped,
+    fault:detff_n4_on_clk_logic, fault:detff_n4_on_clk_capture and fault:detff_sn1_on_clkb).
 12. With N4 on CLK, X2 and Y2 short together and float with CLK high, and Q2 floats with CLK low.
     The fault is caught by logic and by capture_errors, as two entries.
 
