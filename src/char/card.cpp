@@ -1,0 +1,270 @@
+#include "card.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+#include <toml++/toml.hpp>
+
+namespace emcasc::chr {
+
+namespace {
+
+const std::vector<std::string> supplyTypes = {"primary_power", "primary_ground", "nwell", "pwell"};
+
+[[noreturn]] void fail(const std::string& source, const std::string& message) {
+  throw std::runtime_error(source + ": " + message);
+}
+
+std::string requireString(const toml::table& table, const std::string& key, const std::string& where,
+                          const std::string& source) {
+  const toml::node* node = table.get(key);
+  if (!node) fail(source, where + " has no " + key);
+  auto value = node->value<std::string>();
+  if (!value || value->empty()) fail(source, where + "." + key + " is not a text");
+  return *value;
+}
+
+std::string optionalString(const toml::table& table, const std::string& key, const std::string& source) {
+  const toml::node* node = table.get(key);
+  if (!node) return "";
+  auto value = node->value<std::string>();
+  if (!value) fail(source, key + " is not a text");
+  return *value;
+}
+
+double requireNumber(const toml::table& table, const std::string& key, const std::string& where,
+                     const std::string& source) {
+  const toml::node* node = table.get(key);
+  if (!node) fail(source, where + " has no " + key);
+  auto value = node->value<double>();
+  if (!value || !std::isfinite(*value) || *value <= 0) fail(source, where + "." + key + " is not a positive number");
+  return *value;
+}
+
+std::vector<double> requireIncreasing(const toml::table& table, const std::string& key, const std::string& source) {
+  const toml::array* array = table[key].as_array();
+  if (!array) fail(source, "grid has no list " + key);
+  std::vector<double> values;
+  for (const toml::node& node : *array) {
+    auto value = node.value<double>();
+    if (!value || !std::isfinite(*value) || *value <= 0) fail(source, "grid." + key + " holds a value that is not a positive number");
+    if (!values.empty() && *value <= values.back()) fail(source, "grid." + key + " does not increase");
+    values.push_back(*value);
+  }
+  if (values.size() != 7) fail(source, "grid." + key + " has " + std::to_string(values.size()) + " values, not 7");
+  return values;
+}
+
+std::size_t indexOf(const std::vector<double>& values, double wanted, const std::string& what, const std::string& source) {
+  for (std::size_t i = 0; i < values.size(); ++i)
+    if (std::fabs(values[i] - wanted) <= 1e-9 * std::max(1.0, std::fabs(wanted))) return i;
+  std::ostringstream message;
+  message << "stated." << what << " = " << wanted << " is not a grid value";
+  fail(source, message.str());
+}
+
+void checkKeys(const toml::table& table, const std::set<std::string>& allowed, const std::string& where,
+               const std::string& source) {
+  for (const auto& [key, node] : table) {
+    (void)node;
+    if (!allowed.count(std::string(key.str()))) fail(source, "unknown key " + where + std::string(key.str()));
+  }
+}
+
+}  // namespace
+
+std::string kindName(CellKind kind) {
+  switch (kind) {
+    case CellKind::Combinational:
+      return "combinational";
+    case CellKind::Tie:
+      return "tie";
+    case CellKind::Tap:
+      return "tap";
+    case CellKind::Fill:
+      return "fill";
+  }
+  return "";
+}
+
+std::vector<std::string> CellCard::inputs() const {
+  std::vector<std::string> names;
+  for (const auto& pin : pins)
+    if (pin.direction == Direction::Input) names.push_back(pin.name);
+  return names;
+}
+
+std::vector<std::string> CellCard::outputs() const {
+  std::vector<std::string> names;
+  for (const auto& pin : pins)
+    if (pin.direction == Direction::Output) names.push_back(pin.name);
+  return names;
+}
+
+const SignalPin& CellCard::pin(const std::string& pinName) const {
+  for (const auto& pin : pins)
+    if (pin.name == pinName) return pin;
+  throw std::runtime_error(name + " has no pin " + pinName);
+}
+
+std::optional<std::string> CellCard::partner(const std::string& input) const {
+  for (const auto& [first, second] : pairs) {
+    if (first == input) return second;
+    if (second == input) return first;
+  }
+  return std::nullopt;
+}
+
+std::string CellCard::supplyOf(const std::string& type) const {
+  for (const auto& supply : supplies)
+    if (supply.type == type) return supply.name;
+  return "";
+}
+
+CellCard parseCard(const std::string& text, const std::string& source) {
+  toml::table root;
+  try {
+    root = toml::parse(text, source);
+  } catch (const toml::parse_error& error) {
+    std::ostringstream message;
+    message << "line " << error.source().begin.line << ": " << error.description();
+    fail(source, message.str());
+  }
+  checkKeys(root, {"name", "kind", "footprint", "summary", "pin", "supply", "pairs", "grid", "stated"}, "", source);
+
+  CellCard card;
+  card.source = source;
+  card.name = requireString(root, "name", "the card", source);
+  card.footprint = optionalString(root, "footprint", source);
+  card.summary = requireString(root, "summary", "the card", source);
+  std::string kind = requireString(root, "kind", "the card", source);
+  if (kind == "combinational") card.kind = CellKind::Combinational;
+  else if (kind == "tie") card.kind = CellKind::Tie;
+  else if (kind == "tap") card.kind = CellKind::Tap;
+  else if (kind == "fill") card.kind = CellKind::Fill;
+  else fail(source, "unknown kind '" + kind + "'");
+
+  // SIGNAL PINS
+  std::set<std::string> names;
+  if (const toml::node* pinsNode = root.get("pin")) {
+    const toml::array* pins = pinsNode->as_array();
+    if (!pins) fail(source, "pin is not a list of tables");
+    for (const toml::node& node : *pins) {
+      const toml::table* table = node.as_table();
+      if (!table) fail(source, "pin is not a list of tables");
+      checkKeys(*table, {"name", "direction", "function"}, "pin.", source);
+      SignalPin pin;
+      pin.name = requireString(*table, "name", "a pin", source);
+      std::string direction = requireString(*table, "direction", "pin " + pin.name, source);
+      if (direction == "input") pin.direction = Direction::Input;
+      else if (direction == "output") pin.direction = Direction::Output;
+      else fail(source, "pin " + pin.name + " has direction '" + direction + "'");
+      std::string function = optionalString(*table, "function", source);
+      if (pin.direction == Direction::Output) {
+        if (function.empty()) fail(source, "output " + pin.name + " has no function");
+        try {
+          pin.function = Function(function);
+        } catch (const std::exception& error) {
+          fail(source, "output " + pin.name + ": " + error.what());
+        }
+      } else if (!function.empty()) {
+        fail(source, "input " + pin.name + " has a function");
+      }
+      if (!names.insert(pin.name).second) fail(source, "pin " + pin.name + " is listed twice");
+      card.pins.push_back(pin);
+    }
+  }
+
+  // SUPPLY PINS
+  const toml::table* supply = root["supply"].as_table();
+  if (!supply) fail(source, "the card has no supply table");
+  for (const std::string& type : supplyTypes) {
+    for (const auto& [key, node] : *supply) {
+      auto value = node.value<std::string>();
+      if (!value) fail(source, "supply." + std::string(key.str()) + " is not a text");
+      if (std::find(supplyTypes.begin(), supplyTypes.end(), *value) == supplyTypes.end())
+        fail(source, "supply." + std::string(key.str()) + " has unknown type '" + *value + "'");
+      if (*value != type) continue;
+      if (!card.supplyOf(type).empty()) fail(source, "two supply pins are " + type);
+      if (!names.insert(std::string(key.str())).second) fail(source, "pin " + std::string(key.str()) + " is listed twice");
+      card.supplies.push_back({std::string(key.str()), type});
+    }
+  }
+  if (card.supplyOf("primary_power").empty() || card.supplyOf("primary_ground").empty())
+    fail(source, "the card needs a primary_power and a primary_ground supply");
+
+  // COMPLEMENTARY PAIRS
+  if (const toml::node* pairsNode = root.get("pairs")) {
+    const toml::array* pairs = pairsNode->as_array();
+    if (!pairs) fail(source, "pairs is not a list");
+    std::set<std::string> paired;
+    for (const toml::node& node : *pairs) {
+      const toml::array* pair = node.as_array();
+      if (!pair || pair->size() != 2) fail(source, "each of pairs must hold two input names");
+      auto first = (*pair)[0].value<std::string>();
+      auto second = (*pair)[1].value<std::string>();
+      if (!first || !second) fail(source, "each of pairs must hold two input names");
+      for (const std::string& name : {*first, *second}) {
+        bool isInput = false;
+        for (const auto& pin : card.pins) isInput = isInput || (pin.name == name && pin.direction == Direction::Input);
+        if (!isInput) fail(source, "pairs names " + name + ", which is not an input");
+        if (!paired.insert(name).second) fail(source, "input " + name + " is in two pairs");
+      }
+      card.pairs.emplace_back(*first, *second);
+    }
+  }
+
+  // KIND RULES
+  bool logic = card.hasLogic();
+  if (!logic && !card.pins.empty()) fail(source, "a " + kind + " cell has no signal pins");
+  if (logic && card.outputs().empty()) fail(source, "a " + kind + " cell needs an output");
+  if (card.kind == CellKind::Tie) {
+    if (!card.inputs().empty()) fail(source, "a tie cell has no inputs");
+    for (const auto& pin : card.pins)
+      if (pin.function && !pin.function->isConstant()) fail(source, "tie output " + pin.name + " is not constant");
+  }
+  if (card.kind == CellKind::Combinational) {
+    if (card.inputs().empty()) fail(source, "a combinational cell needs an input");
+    for (const auto& pin : card.pins) {
+      if (!pin.function) continue;
+      for (const auto& input : pin.function->inputs())
+        if (!names.count(input) || card.pin(input).direction != Direction::Input)
+          fail(source, "the function of " + pin.name + " reads " + input + ", which is not an input");
+    }
+  }
+
+  // GRID AND STATED POINT
+  bool timed = card.kind == CellKind::Combinational;
+  const toml::table* grid = root["grid"].as_table();
+  const toml::table* stated = root["stated"].as_table();
+  if (timed) {
+    if (!grid) fail(source, "the card has no grid table");
+    if (!stated) fail(source, "the card has no stated table");
+    checkKeys(*grid, {"slew_ns", "load_pf"}, "grid.", source);
+    checkKeys(*stated, {"slew_ns", "load_pf", "frequency_mhz"}, "stated.", source);
+    card.grid.slewNs = requireIncreasing(*grid, "slew_ns", source);
+    card.grid.loadPf = requireIncreasing(*grid, "load_pf", source);
+    card.stated.slewNs = requireNumber(*stated, "slew_ns", "stated", source);
+    card.stated.loadPf = requireNumber(*stated, "load_pf", "stated", source);
+    card.stated.frequencyMhz = requireNumber(*stated, "frequency_mhz", "stated", source);
+    card.stated.slewIndex = indexOf(card.grid.slewNs, card.stated.slewNs, "slew_ns", source);
+    card.stated.loadIndex = indexOf(card.grid.loadPf, card.stated.loadPf, "load_pf", source);
+  } else if (grid || stated) {
+    fail(source, "a " + kind + " cell has no timing, so no grid or stated table");
+  }
+  return card;
+}
+
+CellCard readCard(const std::string& path) {
+  std::ifstream stream(path);
+  if (!stream) throw std::runtime_error(path + ": cannot read the cell card");
+  std::ostringstream text;
+  text << stream.rdbuf();
+  return parseCard(text.str(), path);
+}
+
+}  // namespace emcasc::chr

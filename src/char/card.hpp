@@ -1,0 +1,66 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "function.hpp"
+
+namespace emcasc::chr {
+
+enum class CellKind { Combinational, Tie, Tap, Fill };
+enum class Direction { Input, Output };
+
+struct SignalPin {
+  std::string name;
+  Direction direction = Direction::Input;
+  std::optional<Function> function;  // outputs only
+};
+
+struct SupplyPin {
+  std::string name;
+  std::string type;  // primary_power, primary_ground, nwell, pwell
+};
+
+struct Grid {
+  std::vector<double> slewNs;
+  std::vector<double> loadPf;
+};
+
+// Where the datasheet, the pin capacitance and the Verilog delays are read.
+struct Stated {
+  double slewNs = 0;
+  double loadPf = 0;
+  double frequencyMhz = 0;
+  std::size_t slewIndex = 0;
+  std::size_t loadIndex = 0;
+};
+
+struct CellCard {
+  std::string name;
+  CellKind kind = CellKind::Combinational;
+  std::string footprint;
+  std::string summary;
+  std::vector<SignalPin> pins;
+  std::vector<SupplyPin> supplies;  // power, ground, nwell, pwell order
+  std::vector<std::pair<std::string, std::string>> pairs;  // complementary inputs
+  Grid grid;
+  Stated stated;
+  std::string source;  // the card's path
+
+  bool hasLogic() const { return kind == CellKind::Combinational || kind == CellKind::Tie; }
+  std::vector<std::string> inputs() const;
+  std::vector<std::string> outputs() const;
+  const SignalPin& pin(const std::string& name) const;
+  std::optional<std::string> partner(const std::string& input) const;
+  std::string supplyOf(const std::string& type) const;  // empty if the cell has none
+};
+
+CellCard readCard(const std::string& path);
+CellCard parseCard(const std::string& text, const std::string& source);
+
+std::string kindName(CellKind kind);
+
+}  // namespace emcasc::chr

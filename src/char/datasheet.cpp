@@ -1,0 +1,176 @@
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "writers.hpp"
+
+namespace emcasc::chr {
+
+namespace {
+
+std::string fixed(double value, int digits) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.*f", digits, value);
+  return text;
+}
+
+std::string general(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.4g", value);
+  return text;
+}
+
+// Four significant digits, trailing zeros kept.
+std::string figure(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%#.4g", value);
+  return text;
+}
+
+std::string deck(const std::string& pattern, const CellModel& model) {
+  std::string text = pattern;
+  for (const auto& [key, value] : {std::make_pair(std::string("{corner}"), model.corner.name),
+                                   std::make_pair(std::string("{cell}"), model.card.name)}) {
+    std::size_t at;
+    while ((at = text.find(key)) != std::string::npos) text.replace(at, key.size(), value);
+  }
+  return text;
+}
+
+std::string stateText(const std::map<std::string, bool>& inputs) {
+  if (inputs.empty()) return "(no inputs)";
+  std::string text;
+  for (const auto& [name, value] : inputs) text += (text.empty() ? "" : ", ") + name + " = " + (value ? "1" : "0");
+  return text;
+}
+
+void grid(std::ostringstream& out, const std::string& title, const CellModel& model, const Table& values, double scale,
+          int digits, const std::string& pattern) {
+  const Grid& cardGrid = model.card.grid;
+  out << "\n" << title << " at " << model.corner.name << " (" << deck(pattern, model) << "):\n\n";
+  out << "| Slew (ns) \\ load (fF) |";
+  for (double load : cardGrid.loadPf) out << " " << general(load * 1000) << " |";
+  out << "\n|---|";
+  for (std::size_t j = 0; j < cardGrid.loadPf.size(); ++j) out << "---:|";
+  out << "\n";
+  for (std::size_t i = 0; i < cardGrid.slewNs.size(); ++i) {
+    out << "| " << general(cardGrid.slewNs[i]) << " |";
+    for (double value : values[i]) out << " " << fixed(value * scale, digits) << " |";
+    out << "\n";
+  }
+}
+
+}  // namespace
+
+std::string datasheetText(const std::vector<CellModel>& corners, const std::string& generator,
+                          const std::string& deckPattern) {
+  if (corners.empty()) throw std::runtime_error("a datasheet needs at least one corner");
+  const CellModel& typical = corners.front();
+  const CellCard& card = typical.card;
+  std::ostringstream out;
+  out << "<!-- Written by " << generator << " from " << card.source << " and the decks named below; do not edit. -->\n";
+  out << "# " << card.name << "\n\n";
+  out << card.summary << ". The cell is " << fixed(typical.areaUm2, 4) << " um2, from its LEF abstract.\n";
+
+  // PINS
+  out << "\n## Pins\n\n| Pin | Direction | Function |\n|---|---|---|\n";
+  for (const auto& pin : card.pins)
+    out << "| " << pin.name << " | " << (pin.direction == Direction::Input ? "input" : "output") << " | "
+        << (pin.function ? pin.function->liberty() : "") << " |\n";
+  for (const auto& supply : card.supplies) out << "| " << supply.name << " | supply | " << supply.type << " |\n";
+
+  // CORNERS
+  out << "\n## Corners\n\n| Corner | Conditions | Deck |\n|---|---|---|\n";
+  for (const auto& model : corners)
+    out << "| " << model.corner.name << " | " << model.corner.process << ", " << general(model.corner.vdd) << " V, "
+        << general(model.corner.temp) << " C | " << deck(deckPattern, model) << " |\n";
+  out << "\nEvery figure below was measured by emchar in the deck of its corner, on the netlist that `signoff extract` "
+         "wrote, when `make lib` last ran.\n";
+
+  const bool timed = !typical.arcs.empty();
+  if (timed) {
+    const std::string point = general(card.stated.slewNs) + " ns input slew and " +
+                              general(card.stated.loadPf * 1000) + " fF load";
+
+    // INPUT CAPACITANCE
+    out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << point << ".\n\n";
+    out << "| Pin | Corner | Rise (fF) | Fall (fF) |\n|---|---|---:|---:|\n";
+    for (const auto& input : card.inputs())
+      for (const auto& model : corners) {
+        const PinCapacitance& capacitance = model.capacitance.at(input);
+        out << "| " << input << " | " << model.corner.name << " | " << fixed(capacitance.rise * 1000, 3) << " | "
+            << fixed(capacitance.fall * 1000, 3) << " |\n";
+      }
+
+    // FIGURES OF MERIT
+    out << "\n## Power, delay and figures of merit\n\n";
+    out << "D is the delay of the slowest arc at its slower output edge, at " << point
+        << ". P is the average power drawn from the supplies while that arc's input toggles at "
+        << general(card.stated.frequencyMhz)
+        << " MHz (one rise and one fall each period) and the other inputs hold the arc's side state; it includes the "
+           "load's CV2 and the leakage. PDP = P·D, EDP = P·D·D and PEP = P·P·D, as section III of \"Design of Double "
+           "Latch-Multiplexed Outputs Paradigm Based Power Gated Dual Edge Triggering Flip-Flop\" defines them.\n\n";
+    out << "| Figure | Unit |";
+    for (const auto& model : corners) out << " " << model.corner.name << " |";
+    out << "\n|---|---|";
+    for (std::size_t c = 0; c < corners.size(); ++c) out << "---:|";
+    out << "\n| D, " << typical.figures.arcInput << " to " << typical.figures.arcOutput << " | ps |";
+    for (const auto& model : corners)
+      out << " " << fixed(model.figures.delayNs * 1000, 2) << " (" << model.figures.arcEdge << ") |";
+    out << "\n| Energy per period | fJ |";
+    for (const auto& model : corners) out << " " << fixed(model.figures.cycleEnergyFj, 3) << " |";
+    out << "\n| P | uW |";
+    for (const auto& model : corners) out << " " << fixed(model.figures.powerUw, 4) << " |";
+    out << "\n| PDP | fJ |";
+    for (const auto& model : corners) out << " " << figure(model.figures.pdpFj()) << " |";
+    out << "\n| EDP | 1e-24 J·s |";
+    for (const auto& model : corners) out << " " << figure(model.figures.edpFjNs()) << " |";
+    out << "\n| PEP | 1e-21 W·J |";
+    for (const auto& model : corners) out << " " << figure(model.figures.pepFjUw()) << " |";
+    out << "\n";
+
+    // TABLES
+    for (std::size_t a = 0; a < typical.arcs.size(); ++a) {
+      const TimingArc& arc = typical.arcs[a];
+      out << "\n## " << arc.input << " to " << arc.output << "\n\n";
+      out << "The arc is " << senseName(arc.sense) << ". Delays run from 50% of the input to 50% of the output, "
+             "slews from 20% to 80%, and each table gives the slowest side state. Energy is drawn from the supplies, "
+             "less leakage and, on the output's rise, the load's CV2.\n";
+      for (const auto& model : corners) {
+        const TimingArc& own = model.arcs.at(a);
+        grid(out, "Delay, output rising (ps)", model, own.cellRise, 1000, 2, deckPattern);
+        grid(out, "Delay, output falling (ps)", model, own.cellFall, 1000, 2, deckPattern);
+        grid(out, "Slew, output rising (ps)", model, own.riseTransition, 1000, 2, deckPattern);
+        grid(out, "Slew, output falling (ps)", model, own.fallTransition, 1000, 2, deckPattern);
+        grid(out, "Energy, output rising (fJ)", model, own.risePower, 1000, 3, deckPattern);
+        grid(out, "Energy, output falling (fJ)", model, own.fallPower, 1000, 3, deckPattern);
+      }
+    }
+  } else {
+    out << "\n## Power and delay\n\nNo output of the cell ever switches, so it has no delay, no switching energy and "
+           "no PDP, EDP or PEP. Its power is its leakage.\n";
+  }
+
+  // LEAKAGE
+  out << "\n## Leakage\n\nPower drawn from the supplies with the inputs held, each output at its level.\n\n";
+  out << "| Inputs |";
+  for (const auto& model : corners) out << " " << model.corner.name << " (nW) |";
+  out << "\n|---|";
+  for (std::size_t c = 0; c < corners.size(); ++c) out << "---:|";
+  out << "\n";
+  for (std::size_t s = 0; s < typical.leakage.size(); ++s) {
+    out << "| " << stateText(typical.leakage[s].inputs) << " |";
+    for (const auto& model : corners) out << " " << figure(model.leakage.at(s).nanowatts) << " |";
+    out << "\n";
+  }
+  if (typical.leakage.size() > 1) {
+    out << "| worst state |";
+    for (const auto& model : corners) out << " " << stateText(model.worstLeakage().inputs) << " |";
+    out << "\n| mean |";
+    for (const auto& model : corners) out << " " << figure(model.meanLeakage()) << " |";
+    out << "\n";
+  }
+  return out.str();
+}
+
+}  // namespace emcasc::chr

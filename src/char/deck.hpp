@@ -1,0 +1,17 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "plan.hpp"
+
+namespace emcasc::chr {
+
+// The .subckt line of an extracted netlist: the cell's ports in order.
+std::vector<std::string> subcktPorts(const std::string& netlistText, const std::string& cell);
+
+// One ngspice deck that runs every leakage state, arc and table point of the plan.
+std::string deckText(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
+                     const std::string& modelLibrary);
+
+}  // namespace emcasc::chr

@@ -1,0 +1,235 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "writers.hpp"
+
+namespace emcasc::chr {
+
+namespace {
+
+std::string number(double value) {
+  char text[40];
+  std::snprintf(text, sizeof text, "%.6g", value);
+  return text;
+}
+
+std::string list(const std::vector<double>& values) {
+  std::string text;
+  for (std::size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + number(values[i]);
+  return text;
+}
+
+std::string whenText(const std::map<std::string, bool>& inputs) {
+  std::string text;
+  for (const auto& [name, value] : inputs) text += (text.empty() ? "" : "&") + std::string(value ? "" : "!") + name;
+  return text;
+}
+
+void table(std::ostringstream& out, const std::string& indent, const std::string& group, const std::string& tmpl,
+           const Grid& grid, const Table& values) {
+  out << indent << group << " (\"" << tmpl << "\") {\n";
+  out << indent << "  index_1 (\"" << list(grid.slewNs) << "\");\n";
+  out << indent << "  index_2 (\"" << list(grid.loadPf) << "\");\n";
+  out << indent << "  values (";
+  for (std::size_t i = 0; i < values.size(); ++i) {
+    out << (i ? ", \\\n" + indent + "          " : "") << "\"" << list(values[i]) << "\"";
+  }
+  out << ");\n" << indent << "}\n";
+}
+
+double tableMax(const Table& values) {
+  double most = 0;
+  for (const auto& row : values)
+    for (double value : row) most = std::max(most, value);
+  return most;
+}
+
+void pgPins(std::ostringstream& out, const CellCard& card) {
+  std::string nwell = card.supplyOf("nwell");
+  std::string pwell = card.supplyOf("pwell");
+  for (const auto& supply : card.supplies) {
+    out << "    pg_pin (\"" << supply.name << "\") {\n";
+    out << "      pg_type : " << supply.type << ";\n";
+    out << "      voltage_name : \"" << supply.name << "\";\n";
+    if (supply.type == "primary_power" && !nwell.empty()) out << "      related_bias_pin : \"" << nwell << "\";\n";
+    if (supply.type == "primary_ground" && !pwell.empty()) out << "      related_bias_pin : \"" << pwell << "\";\n";
+    if (supply.type == "nwell" || supply.type == "pwell") out << "      physical_connection : device_layer;\n";
+    out << "    }\n";
+  }
+}
+
+void cell(std::ostringstream& out, const CellModel& model) {
+  const CellCard& card = model.card;
+  const std::string power = card.supplyOf("primary_power");
+  const std::string ground = card.supplyOf("primary_ground");
+  out << "  cell (\"" << card.name << "\") {\n";
+  out << "    area : " << number(model.areaUm2) << ";\n";
+  if (!card.footprint.empty()) out << "    cell_footprint : \"" << card.footprint << "\";\n";
+  pgPins(out, card);
+  if (!card.hasLogic()) {
+    out << "  }\n";
+    return;
+  }
+
+  // LEAKAGE
+  out << "    cell_leakage_power : " << number(model.meanLeakage()) << ";\n";
+  if (!card.inputs().empty())
+    for (const auto& state : model.leakage) {
+      out << "    leakage_power () {\n";
+      out << "      when : \"" << whenText(state.inputs) << "\";\n";
+      out << "      value : " << number(state.nanowatts) << ";\n";
+      out << "    }\n";
+    }
+
+  // INPUTS
+  for (const auto& input : card.inputs()) {
+    const PinCapacitance& capacitance = model.capacitance.at(input);
+    out << "    pin (\"" << input << "\") {\n";
+    out << "      direction : input;\n";
+    out << "      capacitance : " << number(capacitance.mean()) << ";\n";
+    out << "      rise_capacitance : " << number(capacitance.rise) << ";\n";
+    out << "      fall_capacitance : " << number(capacitance.fall) << ";\n";
+    out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
+    out << "      related_power_pin : \"" << power << "\";\n";
+    out << "      related_ground_pin : \"" << ground << "\";\n";
+    out << "    }\n";
+  }
+
+  // OUTPUTS
+  for (const auto& output : card.outputs()) {
+    const Function& function = *card.pin(output).function;
+    out << "    pin (\"" << output << "\") {\n";
+    out << "      direction : output;\n";
+    out << "      function : \"" << function.liberty() << "\";\n";
+    out << "      power_down_function : \"(!" << power << " + " << ground << ")\";\n";
+    out << "      related_power_pin : \"" << power << "\";\n";
+    out << "      related_ground_pin : \"" << ground << "\";\n";
+    bool timed = false;
+    double slowest = 0;
+    for (const auto& arc : model.arcs)
+      if (arc.output == output) {
+        timed = true;
+        slowest = std::max({slowest, tableMax(arc.riseTransition), tableMax(arc.fallTransition)});
+      }
+    if (timed) {
+      out << "      max_capacitance : " << number(card.grid.loadPf.back()) << ";\n";
+      out << "      max_transition : " << number(slowest) << ";\n";
+    }
+    for (const auto& arc : model.arcs) {
+      if (arc.output != output) continue;
+      out << "      timing () {\n";
+      out << "        related_pin : \"" << arc.input << "\";\n";
+      out << "        timing_sense : " << senseName(arc.sense) << ";\n";
+      out << "        timing_type : combinational;\n";
+      table(out, "        ", "cell_rise", "emcasc_delay_7x7", card.grid, arc.cellRise);
+      table(out, "        ", "rise_transition", "emcasc_delay_7x7", card.grid, arc.riseTransition);
+      table(out, "        ", "cell_fall", "emcasc_delay_7x7", card.grid, arc.cellFall);
+      table(out, "        ", "fall_transition", "emcasc_delay_7x7", card.grid, arc.fallTransition);
+      out << "      }\n";
+    }
+    for (const auto& arc : model.arcs) {
+      if (arc.output != output) continue;
+      out << "      internal_power () {\n";
+      out << "        related_pin : \"" << arc.input << "\";\n";
+      table(out, "        ", "rise_power", "emcasc_energy_7x7", card.grid, arc.risePower);
+      table(out, "        ", "fall_power", "emcasc_energy_7x7", card.grid, arc.fallPower);
+      out << "      }\n";
+    }
+    out << "    }\n";
+  }
+  out << "  }\n";
+}
+
+}  // namespace
+
+std::string libertyText(const std::string& library, const Corner& corner, const std::vector<CellModel>& cells,
+                        const std::string& generator) {
+  std::ostringstream out;
+  out << "/* Written by " << generator << " from the cell cards and ngspice runs at " << corner.name
+      << "; do not edit. */\n";
+  out << "library (\"" << library << "\") {\n";
+  out << "  technology (cmos);\n";
+  out << "  delay_model : table_lookup;\n";
+  out << "  time_unit : \"1ns\";\n";
+  out << "  voltage_unit : \"1V\";\n";
+  out << "  current_unit : \"1mA\";\n";
+  out << "  pulling_resistance_unit : \"1kohm\";\n";
+  out << "  leakage_power_unit : \"1nW\";\n";
+  out << "  capacitive_load_unit (1, pf);\n";
+  out << "  default_cell_leakage_power : 0;\n";
+  out << "  default_fanout_load : 1;\n";
+  out << "  default_inout_pin_cap : 0;\n";
+  out << "  default_input_pin_cap : 0;\n";
+  out << "  default_output_pin_cap : 0;\n";
+  out << "  default_max_transition : 1.5;\n";
+  out << "  input_threshold_pct_rise : 50;\n";
+  out << "  input_threshold_pct_fall : 50;\n";
+  out << "  output_threshold_pct_rise : 50;\n";
+  out << "  output_threshold_pct_fall : 50;\n";
+  out << "  slew_lower_threshold_pct_rise : 20;\n";
+  out << "  slew_lower_threshold_pct_fall : 20;\n";
+  out << "  slew_upper_threshold_pct_rise : 80;\n";
+  out << "  slew_upper_threshold_pct_fall : 80;\n";
+  out << "  slew_derate_from_library : 1;\n";
+  out << "  nom_process : 1;\n";
+  out << "  nom_temperature : " << number(corner.temp) << ";\n";
+  out << "  nom_voltage : " << number(corner.vdd) << ";\n";
+  out << "  operating_conditions (\"" << corner.conditions() << "\") {\n";
+  out << "    process : 1;\n";
+  out << "    temperature : " << number(corner.temp) << ";\n";
+  out << "    voltage : " << number(corner.vdd) << ";\n";
+  out << "  }\n";
+  out << "  default_operating_conditions : \"" << corner.conditions() << "\";\n";
+  out << "  voltage_map (\"VPWR\", " << number(corner.vdd) << ");\n";
+  out << "  voltage_map (\"VGND\", 0);\n";
+  out << "  voltage_map (\"VPB\", " << number(corner.vdd) << ");\n";
+  out << "  voltage_map (\"VNB\", 0);\n";
+  out << "  lu_table_template (\"emcasc_delay_7x7\") {\n";
+  out << "    variable_1 : input_net_transition;\n";
+  out << "    variable_2 : total_output_net_capacitance;\n";
+  out << "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+  out << "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+  out << "  }\n";
+  out << "  power_lut_template (\"emcasc_energy_7x7\") {\n";
+  out << "    variable_1 : input_transition_time;\n";
+  out << "    variable_2 : total_output_net_capacitance;\n";
+  out << "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+  out << "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+  out << "  }\n";
+  for (const auto& model : cells) {
+    out << "\n";
+    cell(out, model);
+  }
+  out << "}\n";
+  return out.str();
+}
+
+double lefArea(const std::string& lefText, const std::string& cellName) {
+  std::istringstream stream(lefText);
+  std::string line;
+  bool inside = false;
+  while (std::getline(stream, line)) {
+    std::istringstream words(line);
+    std::string first;
+    if (!(words >> first)) continue;
+    if (first == "MACRO") {
+      std::string name;
+      words >> name;
+      inside = name == cellName;
+      continue;
+    }
+    if (inside && first == "SIZE") {
+      double width = 0, height = 0;
+      std::string by, end;
+      if (!(words >> width >> by >> height >> end) || by != "BY" || end != ";" || !(width > 0) || !(height > 0))
+        throw std::runtime_error("the LEF of " + cellName + " has a garbled SIZE line: " + line);
+      return std::round(width * height * 1e6) / 1e6;
+    }
+  }
+  throw std::runtime_error("the LEF has no SIZE for MACRO " + cellName);
+}
+
+}  // namespace emcasc::chr

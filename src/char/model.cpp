@@ -1,0 +1,221 @@
+#include "model.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+namespace emcasc::chr {
+
+namespace {
+
+std::string pointKey(std::size_t arc, std::size_t i, std::size_t j, char edge, char measure) {
+  std::ostringstream key;
+  key << "t " << arc << " " << i << " " << j << " " << edge << " " << measure;
+  return key.str();
+}
+
+Table emptyTable(const Grid& grid, double fill) {
+  return Table(grid.slewNs.size(), std::vector<double>(grid.loadPf.size(), fill));
+}
+
+bool filled(const Table& table) {
+  for (const auto& row : table)
+    for (double value : row)
+      if (std::isnan(value)) return false;
+  return true;
+}
+
+std::string text(double value) {
+  std::ostringstream stream;
+  stream << value;
+  return stream.str();
+}
+
+}  // namespace
+
+std::string senseName(Sense sense) {
+  switch (sense) {
+    case Sense::Positive:
+      return "positive_unate";
+    case Sense::Negative:
+      return "negative_unate";
+    case Sense::Non:
+      return "non_unate";
+  }
+  return "";
+}
+
+double CellModel::meanLeakage() const {
+  if (leakage.empty()) return 0;
+  double sum = 0;
+  for (const auto& state : leakage) sum += state.nanowatts;
+  return sum / leakage.size();
+}
+
+const LeakagePower& CellModel::worstLeakage() const {
+  if (leakage.empty()) throw std::runtime_error(card.name + " has no leakage state");
+  const LeakagePower* worst = &leakage.front();
+  for (const auto& state : leakage)
+    if (state.nanowatts > worst->nanowatts) worst = &state;
+  return *worst;
+}
+
+CellModel physicalModel(const CellCard& card, const Corner& corner, double areaUm2) {
+  CellModel model;
+  model.card = card;
+  model.corner = corner;
+  model.areaUm2 = areaUm2;
+  return model;
+}
+
+CellModel buildModel(const Plan& plan, const Measures& measures, double areaUm2) {
+  const CellCard& card = plan.card;
+  const double vdd = plan.corner.vdd;
+  const std::string where = card.name + " at " + plan.corner.name + ": ";
+  auto get = [&](const std::string& key) {
+    auto found = measures.find(key);
+    if (found == measures.end()) throw std::runtime_error(where + plan.describe(key) + " has no value");
+    return found->second;
+  };
+
+  CellModel model = physicalModel(card, plan.corner, areaUm2);
+
+  // LEAKAGE, with each output at the level its function gives
+  std::vector<double> leakageWatts;
+  for (std::size_t state = 0; state < plan.leakage.size(); ++state) {
+    const std::string prefix = "l " + std::to_string(state);
+    for (const auto& [output, value] : plan.leakage[state].outputs) {
+      double level = get(prefix + " o " + output);
+      double rail = value ? vdd : 0;
+      if (std::fabs(level - rail) > levelShare * vdd)
+        throw std::runtime_error(where + plan.describe(prefix + " o " + output) + " is " + text(level) + " V, not within " +
+                                 text(levelShare * 100) + "% of vdd of " + text(rail) + " V");
+    }
+    double watts = -vdd * get(prefix + " i");
+    leakageWatts.push_back(watts);
+    model.leakage.push_back({plan.leakage[state].inputs, watts * 1e9});
+  }
+  if (plan.variants.empty()) return model;
+
+  // TABLE POINTS, each settled
+  const Grid& grid = card.grid;
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  std::map<std::pair<std::string, std::string>, std::size_t> arcIndex;
+  std::map<std::pair<std::string, std::string>, std::pair<bool, bool>> senses;  // seen following, seen opposing
+  for (std::size_t variant = 0; variant < plan.variants.size(); ++variant) {
+    const ArcVariant& arc = plan.variants[variant];
+    auto pair = std::make_pair(arc.input, arc.output);
+    if (!arcIndex.count(pair)) {
+      arcIndex[pair] = model.arcs.size();
+      TimingArc timing;
+      timing.input = arc.input;
+      timing.output = arc.output;
+      for (Table* table : {&timing.cellRise, &timing.cellFall, &timing.riseTransition, &timing.fallTransition,
+                           &timing.risePower, &timing.fallPower})
+        *table = emptyTable(grid, nan);
+      model.arcs.push_back(timing);
+    }
+    (arc.follows ? senses[pair].first : senses[pair].second) = true;
+    TimingArc& timing = model.arcs[arcIndex[pair]];
+
+    for (std::size_t i = 0; i < grid.slewNs.size(); ++i)
+      for (std::size_t j = 0; j < grid.loadPf.size(); ++j) {
+        Windows windows = plan.windows(i, j);
+        for (char edge : {'r', 'f'}) {
+          bool inputRises = edge == 'r';
+          bool outputRises = inputRises == arc.follows;
+          double settled = get(pointKey(variant, i, j, edge, 'v'));
+          double rail = outputRises ? vdd : 0;
+          if (std::fabs(settled - rail) > settleShare * vdd)
+            throw std::runtime_error(where + plan.describe(pointKey(variant, i, j, edge, 'v')) + " is " + text(settled) +
+                                     " V at the window's end, not within " + text(settleShare * 100) + "% of vdd of " +
+                                     text(rail) + " V");
+          double delay = get(pointKey(variant, i, j, edge, 'd')) * 1e9;
+          double slew = get(pointKey(variant, i, j, edge, 's')) * 1e9;
+          if (!(slew > 0))
+            throw std::runtime_error(where + plan.describe(pointKey(variant, i, j, edge, 's')) + " is not positive");
+
+          // Energy from the supplies, less the final state's leakage and the load's charge.
+          auto after = arc.side;
+          after[arc.input] = inputRises;
+          if (!arc.partner.empty()) after[arc.partner] = !inputRises;
+          double window = inputRises ? windows.riseEnd - windows.riseStart : windows.fallEnd - windows.fallStart;
+          double energy = -vdd * get(pointKey(variant, i, j, edge, 'q'));
+          energy -= leakageWatts[plan.leakageIndex(after)] * window;
+          if (outputRises) energy -= grid.loadPf[j] * 1e-12 * vdd * vdd;
+          double picojoules = energy * 1e12;
+
+          Table& delays = outputRises ? timing.cellRise : timing.cellFall;
+          Table& slews = outputRises ? timing.riseTransition : timing.fallTransition;
+          Table& energies = outputRises ? timing.risePower : timing.fallPower;
+          if (std::isnan(delays[i][j]) || delay > delays[i][j]) delays[i][j] = delay;
+          if (std::isnan(slews[i][j]) || slew > slews[i][j]) slews[i][j] = slew;
+          if (std::isnan(energies[i][j]) || picojoules > energies[i][j]) energies[i][j] = picojoules;
+        }
+      }
+  }
+  for (auto& timing : model.arcs) {
+    auto [following, opposing] = senses[{timing.input, timing.output}];
+    timing.sense = following && opposing ? Sense::Non : following ? Sense::Positive : Sense::Negative;
+    for (const Table* table : {&timing.cellRise, &timing.cellFall, &timing.riseTransition, &timing.fallTransition,
+                               &timing.risePower, &timing.fallPower})
+      if (!filled(*table)) throw std::runtime_error(where + "arc " + timing.input + " to " + timing.output + " lacks an edge");
+  }
+
+  // PIN CAPACITANCE, at the stated point in the first side state that moves the pin
+  const std::size_t si = card.stated.slewIndex;
+  const std::size_t sj = card.stated.loadIndex;
+  for (const auto& input : card.inputs()) {
+    for (std::size_t variant = 0; variant < plan.variants.size(); ++variant) {
+      if (plan.variants[variant].input != input) continue;
+      PinCapacitance capacitance;
+      capacitance.rise = std::fabs(get(pointKey(variant, si, sj, 'r', 'c'))) / vdd * 1e12;
+      capacitance.fall = std::fabs(get(pointKey(variant, si, sj, 'f', 'c'))) / vdd * 1e12;
+      model.capacitance[input] = capacitance;
+      break;
+    }
+    if (!model.capacitance.count(input)) throw std::runtime_error(where + "input " + input + " moves no output");
+  }
+
+  // DATASHEET FIGURES: the slowest arc's input toggling at the stated frequency
+  const TimingArc* slowest = nullptr;
+  bool slowestRise = true;
+  for (const auto& timing : model.arcs)
+    for (bool rise : {true, false}) {
+      double delay = (rise ? timing.cellRise : timing.cellFall)[si][sj];
+      double best = slowest ? (slowestRise ? slowest->cellRise : slowest->cellFall)[si][sj] : 0;
+      if (!slowest || delay > best) {
+        slowest = &timing;
+        slowestRise = rise;
+      }
+    }
+  Figures& figures = model.figures;
+  figures.arcInput = slowest->input;
+  figures.arcOutput = slowest->output;
+  figures.arcEdge = slowestRise ? "rise" : "fall";
+  figures.delayNs = (slowestRise ? slowest->cellRise : slowest->cellFall)[si][sj];
+  double load = grid.loadPf[sj] * 1e-12;
+  double cycle = (slowest->risePower[si][sj] + slowest->fallPower[si][sj]) * 1e-12 + load * vdd * vdd;
+  double period = 1e-6 / card.stated.frequencyMhz;
+  double leakage = 0;
+  for (std::size_t variant = 0; variant < plan.variants.size(); ++variant) {
+    const ArcVariant& arc = plan.variants[variant];
+    if (arc.input != slowest->input || arc.output != slowest->output) continue;
+    auto low = arc.side, high = arc.side;
+    low[arc.input] = false;
+    high[arc.input] = true;
+    if (!arc.partner.empty()) {
+      low[arc.partner] = true;
+      high[arc.partner] = false;
+    }
+    leakage = (leakageWatts[plan.leakageIndex(low)] + leakageWatts[plan.leakageIndex(high)]) / 2;
+    break;
+  }
+  figures.cycleEnergyFj = (cycle + leakage * period) * 1e15;
+  figures.powerUw = (cycle / period + leakage) * 1e6;
+  return model;
+}
+
+}  // namespace emcasc::chr

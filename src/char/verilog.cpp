@@ -1,0 +1,82 @@
+#include <cstdio>
+#include <sstream>
+#include <stdexcept>
+
+#include "writers.hpp"
+
+namespace emcasc::chr {
+
+namespace {
+
+std::string delay(double nanoseconds) {
+  char text[32];
+  std::snprintf(text, sizeof text, "%.4f", nanoseconds);
+  return text;
+}
+
+}  // namespace
+
+std::string verilogText(const CellModel& typical, const std::string& generator, const std::string& libertyPath) {
+  const CellCard& card = typical.card;
+  std::ostringstream out;
+  out << "// Written by " << generator << " from " << card.source;
+  if (!typical.arcs.empty()) out << " and " << libertyPath;
+  out << "; do not edit.\n";
+  out << "`timescale 1ns / 1ps\n";
+  out << "`celldefine\n";
+
+  // PORTS
+  std::vector<std::string> signals;
+  for (const auto& output : card.outputs()) signals.push_back(output);
+  for (const auto& input : card.inputs()) signals.push_back(input);
+  out << "module " << card.name << " (\n";
+  for (std::size_t i = 0; i < signals.size(); ++i) out << "    " << signals[i] << (i + 1 < signals.size() ? ",\n" : "\n");
+  out << "`ifdef USE_POWER_PINS\n";
+  for (std::size_t i = 0; i < card.supplies.size(); ++i) {
+    bool first = i == 0;
+    out << "    " << (first && !signals.empty() ? ", " : first ? "" : ", ") << card.supplies[i].name << "\n";
+  }
+  out << "`endif\n";
+  out << ");\n";
+  for (const auto& output : card.outputs()) out << "    output " << output << ";\n";
+  for (const auto& input : card.inputs()) out << "    input " << input << ";\n";
+  out << "`ifdef USE_POWER_PINS\n";
+  for (const auto& supply : card.supplies) out << "    inout " << supply.name << ";\n";
+  if (card.hasLogic())
+    out << "    wire powered = (" << card.supplyOf("primary_power") << " === 1'b1) && (" << card.supplyOf("primary_ground")
+        << " === 1'b0);\n";
+  out << "`else\n";
+  for (const auto& supply : card.supplies) {
+    bool high = supply.type == "primary_power" || supply.type == "nwell";
+    out << "    " << (high ? "supply1 " : "supply0 ") << supply.name << ";\n";
+  }
+  if (card.hasLogic()) out << "    wire powered = 1'b1;\n";
+  out << "`endif\n";
+
+  // FUNCTION
+  if (card.hasLogic()) {
+    out << "\n";
+    for (const auto& output : card.outputs())
+      out << "    assign " << output << " = powered ? " << card.pin(output).function->verilog() << " : 1'bx;\n";
+  }
+
+  // DELAYS, at the stated point
+  if (!typical.arcs.empty()) {
+    const std::size_t i = card.stated.slewIndex;
+    const std::size_t j = card.stated.loadIndex;
+    out << "\n    specify\n";
+    for (const auto& arc : typical.arcs) {
+      if (!(arc.cellRise[i][j] > 0) || !(arc.cellFall[i][j] > 0))
+        throw std::runtime_error(card.name + ": the delay of " + arc.input + " to " + arc.output +
+                                 " at the stated point is not positive, so specify cannot hold it");
+      out << "        (" << arc.input << " => " << arc.output << ") = (" << delay(arc.cellRise[i][j]) << ", "
+          << delay(arc.cellFall[i][j]) << ");\n";
+    }
+    out << "    endspecify\n";
+  }
+  out << "endmodule\n";
+  out << "`endcelldefine\n";
+  return out.str();
+}
+
+}  // namespace emcasc::chr

@@ -1,0 +1,523 @@
+#include <boost/test/unit_test.hpp>
+
+#include <cmath>
+#include <sstream>
+#include <string>
+
+#include "char/card.hpp"
+#include "char/corner.hpp"
+#include "char/deck.hpp"
+#include "char/function.hpp"
+#include "char/model.hpp"
+#include "char/plan.hpp"
+#include "char/results.hpp"
+#include "char/writers.hpp"
+
+using namespace emcasc::chr;
+
+namespace {
+
+const std::string supplies = R"(
+[supply]
+VPWR = "primary_power"
+VGND = "primary_ground"
+VPB = "nwell"
+VNB = "pwell"
+)";
+
+const std::string grid = R"(
+[grid]
+slew_ns = [0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5]
+load_pf = [0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11]
+
+[stated]
+slew_ns = 0.1
+load_pf = 0.01
+frequency_mhz = 100
+)";
+
+std::string gateCard(const std::string& name, const std::vector<std::string>& inputs,
+                     const std::vector<std::pair<std::string, std::string>>& outputs, const std::string& extra = "") {
+  std::ostringstream text;
+  text << "name = \"" << name << "\"\nkind = \"combinational\"\nsummary = \"Test gate\"\n" << extra << "\n";
+  for (const auto& input : inputs) text << "[[pin]]\nname = \"" << input << "\"\ndirection = \"input\"\n\n";
+  for (const auto& [output, function] : outputs)
+    text << "[[pin]]\nname = \"" << output << "\"\ndirection = \"output\"\nfunction = \"" << function << "\"\n\n";
+  text << supplies << grid;
+  return text.str();
+}
+
+CellCard inverter() { return parseCard(gateCard("em_inv_1", {"A"}, {{"Y", "!A"}}), "em_inv_1.toml"); }
+
+Corner typical() {
+  Corner corner;
+  corner.name = "tt";
+  corner.process = "tt";
+  corner.vdd = 1.8;
+  corner.temp = 25;
+  return corner;
+}
+
+std::string messageOf(const std::function<void()>& action) {
+  try {
+    action();
+  } catch (const std::exception& error) {
+    return error.what();
+  }
+  return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+// Measures as a clean deck prints them: every delay and slew `delay` ns, settled outputs,
+// no supply or input charge, no leakage.
+Measures cleanMeasures(const Plan& plan, double delay = 0.05) {
+  Measures measures;
+  for (const auto& key : plan.expectedKeys()) {
+    std::istringstream words(key);
+    std::vector<std::string> parts;
+    std::string word;
+    while (words >> word) parts.push_back(word);
+    double value = 0;
+    if (parts[0] == "t") {
+      const ArcVariant& arc = plan.variants.at(std::stoul(parts[1]));
+      bool outputRises = (parts[4] == "r") == arc.follows;
+      char measure = parts[5][0];
+      if (measure == 'd' || measure == 's') value = delay * 1e-9;
+      if (measure == 'v') value = outputRises ? plan.corner.vdd : 0;
+    } else if (parts[0] == "l" && parts[2] == "o") {
+      std::size_t state = std::stoul(parts[1]);
+      value = plan.leakage[state].outputs.at(parts[3]) ? plan.corner.vdd : 0;
+    } else if (parts[0] == "end") {
+      value = 1;
+    }
+    measures[key] = value;
+  }
+  return measures;
+}
+
+std::string pointKey(std::size_t arc, std::size_t i, std::size_t j, const std::string& edge, const std::string& measure) {
+  std::ostringstream key;
+  key << "t " << arc << " " << i << " " << j << " " << edge << " " << measure;
+  return key.str();
+}
+
+std::string logOf(const Measures& measures) {
+  std::ostringstream log;
+  log << "Circuit: * emchar\n";
+  for (const auto& [key, value] : measures) {
+    if (key == "end") continue;
+    log << "emchar " << key << " " << value << "\n";
+  }
+  log << "emchar end\n";
+  return log.str();
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_SUITE(function)
+
+BOOST_AUTO_TEST_CASE(precedence_follows_liberty) {
+  Function function("A&B|!C^D");
+  BOOST_CHECK_EQUAL(function.liberty(), "((A&B)|(!C^D))");
+  BOOST_CHECK(function.evaluate({{"A", true}, {"B", true}, {"C", true}, {"D", false}}));
+  BOOST_CHECK(!function.evaluate({{"A", false}, {"B", true}, {"C", true}, {"D", false}}));
+  BOOST_CHECK(function.evaluate({{"A", false}, {"B", true}, {"C", false}, {"D", false}}));
+}
+
+BOOST_AUTO_TEST_CASE(other_spellings_read_alike) {
+  BOOST_CHECK_EQUAL(Function("A B").liberty(), "(A&B)");
+  BOOST_CHECK_EQUAL(Function("A' + B*C").liberty(), "(!A|(B&C))");
+  BOOST_CHECK_EQUAL(Function("!(A | B)").verilog(), "~(A | B)");
+  BOOST_CHECK_EQUAL(Function("1").verilog(), "1'b1");
+  BOOST_CHECK(Function("0").isConstant());
+  BOOST_CHECK(Function("A_N ^ B").inputs() == (std::set<std::string>{"A_N", "B"}));
+}
+
+BOOST_AUTO_TEST_CASE(garbled_functions_fail) {
+  for (const char* text : {"", "A&", "(A|B", "A)", "A$B", "!"})
+    BOOST_CHECK_MESSAGE(!messageOf([&] { Function function(text); }).empty(), text);
+  BOOST_CHECK(has(messageOf([] { Function("A&B").evaluate({{"A", true}}); }), "no value for input B"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(card)
+
+BOOST_AUTO_TEST_CASE(inverter_card_reads) {
+  CellCard card = inverter();
+  BOOST_CHECK(card.kind == CellKind::Combinational);
+  BOOST_CHECK_EQUAL(card.inputs().size(), 1u);
+  BOOST_CHECK_EQUAL(card.pin("Y").function->liberty(), "!A");
+  BOOST_REQUIRE_EQUAL(card.supplies.size(), 4u);
+  BOOST_CHECK_EQUAL(card.supplies[0].name, "VPWR");
+  BOOST_CHECK_EQUAL(card.supplies[3].name, "VNB");
+  BOOST_CHECK_EQUAL(card.stated.slewIndex, 3u);
+  BOOST_CHECK_EQUAL(card.stated.loadIndex, 3u);
+}
+
+BOOST_AUTO_TEST_CASE(stated_point_must_be_on_the_grid) {
+  std::string text = gateCard("em_inv_1", {"A"}, {{"Y", "!A"}});
+  std::string moved = text;
+  moved.replace(moved.find("slew_ns = 0.1\n"), 14, "slew_ns = 0.1000001\n");
+  BOOST_CHECK(has(messageOf([&] { parseCard(moved, "card"); }), "stated.slew_ns = 0.1 is not a grid value"));
+}
+
+BOOST_AUTO_TEST_CASE(grid_needs_seven_increasing_values) {
+  std::string text = gateCard("em_inv_1", {"A"}, {{"Y", "!A"}});
+  std::string six = text;
+  six.replace(six.find("0.6, 1.5]"), 9, "1.5]");
+  BOOST_CHECK(has(messageOf([&] { parseCard(six, "card"); }), "has 6 values, not 7"));
+  std::string flat = text;
+  flat.replace(flat.find("0.6, 1.5]"), 9, "0.6, 0.6]");
+  BOOST_CHECK(has(messageOf([&] { parseCard(flat, "card"); }), "does not increase"));
+}
+
+BOOST_AUTO_TEST_CASE(broken_cards_fail) {
+  std::string good = gateCard("em_inv_1", {"A"}, {{"Y", "!A"}});
+  auto without = [&](const std::string& part) {
+    std::string text = good;
+    text.erase(text.find(part), part.size());
+    return text;
+  };
+  BOOST_CHECK(has(messageOf([&] { parseCard(without("VGND = \"primary_ground\"\n"), "card"); }), "primary_ground"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(without("function = \"!A\"\n"), "card"); }), "output Y has no function"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(good + "colour = \"blue\"\n", "card"); }), "unknown key"));
+  BOOST_CHECK(has(messageOf([&] { parseCard("name = \"em_inv_1\"\nkind = [", "card"); }), "card: line"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(gateCard("em_x", {"A"}, {{"Y", "!B"}}), "card"); }),
+                  "reads B, which is not an input"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(gateCard("em_x", {"A"}, {{"Y", "!A"}}, "pairs = [[\"A\", \"Y\"]]"), "card"); }),
+                  "Y, which is not an input"));
+  std::string kind = good;
+  kind.replace(kind.find("combinational"), 13, "nokit");
+  BOOST_CHECK(has(messageOf([&] { parseCard(kind, "card"); }), "unknown kind 'nokit'"));
+}
+
+BOOST_AUTO_TEST_CASE(physical_and_tie_cards_keep_their_rules) {
+  std::string tap = "name = \"em_tap_1\"\nkind = \"tap\"\nsummary = \"Tap\"\n[supply]\nVPWR = \"primary_power\"\nVGND = \"primary_ground\"\n";
+  BOOST_CHECK(!parseCard(tap, "tap").hasLogic());
+  BOOST_CHECK(has(messageOf([&] { parseCard(tap + grid, "tap"); }), "no grid or stated table"));
+  std::string tie = "name = \"em_conb_1\"\nkind = \"tie\"\nsummary = \"Tie\"\n[[pin]]\nname = \"HI\"\ndirection = \"output\"\nfunction = \"1\"\n" + supplies;
+  BOOST_CHECK(parseCard(tie, "tie").hasLogic());
+  std::string moving = tie;
+  moving.replace(moving.find("function = \"1\""), 14, "function = \"HI\"");
+  BOOST_CHECK(!messageOf([&] { parseCard(moving, "tie"); }).empty());
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(corner)
+
+BOOST_AUTO_TEST_CASE(corners_read_and_name_their_conditions) {
+  auto corners = parseCorners(
+      "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.80\ntemp = 25\n"
+      "[[corner]]\nname = \"ss\"\nprocess = \"ss\"\nvdd = 1.60\ntemp = 100\n"
+      "[[corner]]\nname = \"cold\"\nprocess = \"ss\"\nvdd = 1.28\ntemp = -40\n",
+      "limits");
+  BOOST_REQUIRE_EQUAL(corners.size(), 3u);
+  BOOST_CHECK_EQUAL(corners[0].conditions(), "tt_025C_1v80");
+  BOOST_CHECK_EQUAL(corners[1].conditions(), "ss_100C_1v60");
+  BOOST_CHECK_EQUAL(corners[2].conditions(), "ss_n40C_1v28");
+}
+
+BOOST_AUTO_TEST_CASE(broken_corners_fail) {
+  BOOST_CHECK(has(messageOf([] { parseCorners("kind = \"cells\"\n", "limits"); }), "no [[corner]]"));
+  BOOST_CHECK(has(messageOf([] { parseCorners("[[corner]]\nname = \"tt\"\nprocess = \"nokit\"\nvdd = 1.8\ntemp = 25\n", "limits"); }),
+                  "no known process"));
+  BOOST_CHECK(has(messageOf([] { parseCorners("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\ntemp = 25\n", "limits"); }), "no vdd"));
+  BOOST_CHECK(has(messageOf([] {
+                    parseCorners("[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n"
+                                 "[[corner]]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 1.8\ntemp = 25\n",
+                                 "limits");
+                  }),
+                  "listed twice"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(plan)
+
+BOOST_AUTO_TEST_CASE(inverter_has_one_falling_arc_and_two_states) {
+  Plan plan = makePlan(inverter(), typical());
+  BOOST_REQUIRE_EQUAL(plan.variants.size(), 1u);
+  BOOST_CHECK(!plan.variants[0].follows);
+  BOOST_CHECK_EQUAL(plan.leakage.size(), 2u);
+  BOOST_CHECK_EQUAL(plan.expectedKeys().size(), 2u * 2u + 49u * 2u * 5u + 1u);
+  Windows windows = plan.windows(3, 3);
+  BOOST_CHECK_CLOSE(windows.ramp, 0.1e-9 / 0.6, 1e-9);
+  BOOST_CHECK_CLOSE(windows.riseEnd - windows.riseStart, windows.ramp + 2e-9, 1e-9);
+}
+
+BOOST_AUTO_TEST_CASE(side_states_are_those_that_sensitise) {
+  CellCard card = parseCard(gateCard("em_ao", {"A", "B", "C"}, {{"Y", "A&B|C"}}), "card");
+  Plan plan = makePlan(card, typical());
+  std::size_t fromA = 0;
+  for (const auto& variant : plan.variants)
+    if (variant.input == "A") {
+      ++fromA;
+      BOOST_CHECK(variant.side.at("B"));
+      BOOST_CHECK(!variant.side.at("C"));
+      BOOST_CHECK(variant.follows);
+    }
+  BOOST_CHECK_EQUAL(fromA, 1u);
+  BOOST_CHECK_EQUAL(plan.leakage.size(), 8u);
+}
+
+BOOST_AUTO_TEST_CASE(pairs_switch_together_and_limit_the_states) {
+  CellCard card = parseCard(gateCard("em_dcvs_xor2_1", {"A", "A_N", "B", "B_N"}, {{"X", "A^B"}, {"X_N", "!(A^B)"}},
+                                     "pairs = [[\"A\", \"A_N\"], [\"B\", \"B_N\"]]"),
+                            "card");
+  Plan plan = makePlan(card, typical());
+  BOOST_CHECK_EQUAL(plan.leakage.size(), 4u);
+  for (const auto& state : plan.leakage) BOOST_CHECK(state.inputs.at("A") != state.inputs.at("A_N"));
+  std::size_t fromA = 0;
+  for (const auto& variant : plan.variants) {
+    BOOST_CHECK(variant.input == "A" || variant.input == "B");
+    if (variant.input == "A" && variant.output == "X") {
+      ++fromA;
+      BOOST_CHECK_EQUAL(variant.partner, "A_N");
+      BOOST_CHECK(variant.side.at("B") != variant.side.at("B_N"));
+      BOOST_CHECK_EQUAL(variant.follows, !variant.side.at("B"));
+    }
+  }
+  BOOST_CHECK_EQUAL(fromA, 2u);
+  std::string deck = deckText(plan, "/tmp/x.spice", {"A", "A_N", "B", "B_N", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"}, "models.lib");
+  BOOST_CHECK(has(deck, "alter @va_n[pulse] = [ 1.8 0 $&rise_start"));
+}
+
+BOOST_AUTO_TEST_CASE(tap_cells_are_not_simulated) {
+  CellCard tap = parseCard("name = \"em_tap_1\"\nkind = \"tap\"\nsummary = \"Tap\"\n[supply]\nVPWR = \"primary_power\"\nVGND = \"primary_ground\"\n", "tap");
+  BOOST_CHECK(has(messageOf([&] { makePlan(tap, typical()); }), "not simulated"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(deck)
+
+BOOST_AUTO_TEST_CASE(ports_come_from_the_subckt_line) {
+  std::string netlist = "* title\n.subckt em_other X\n.ends\n.subckt em_inv_1 A VGND\n+ VNB VPB VPWR Y\nX0 a b c d e\n.ends\n";
+  auto ports = subcktPorts(netlist, "em_inv_1");
+  BOOST_CHECK((ports == std::vector<std::string>{"A", "VGND", "VNB", "VPB", "VPWR", "Y"}));
+  BOOST_CHECK(has(messageOf([&] { subcktPorts(netlist, "em_buf_4"); }), "no .subckt em_buf_4"));
+}
+
+BOOST_AUTO_TEST_CASE(deck_runs_every_point_from_one_model_load) {
+  Plan plan = makePlan(inverter(), typical());
+  std::string deck = deckText(plan, "/abs/em_inv_1.spice", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}, "/pdk/sky130.lib.spice");
+  BOOST_CHECK(has(deck, ".lib \"/pdk/sky130.lib.spice\" tt\n"));
+  BOOST_CHECK(has(deck, ".temp 25\n"));
+  BOOST_CHECK(has(deck, "xdut a vgnd vnb vpb vpwr y em_inv_1\n"));
+  BOOST_CHECK(has(deck, "while i < 7"));
+  BOOST_CHECK(has(deck, "tran $&step $&stop 0 $&step"));
+  BOOST_CHECK(has(deck, "targ v(y) val=0.9 td=$&rise_start fall=1"));
+  BOOST_CHECK(has(deck, "integ i(vvpwr)"));
+  BOOST_CHECK(has(deck, "integ i(vvpb)"));
+  BOOST_CHECK(has(deck, "echo \"emchar end\""));
+  BOOST_CHECK(has(messageOf([&] { deckText(plan, "x", {"A", "VGND", "VNB", "VPB", "VPWR", "Z"}, "m"); }), "ports differ"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(results)
+
+BOOST_AUTO_TEST_CASE(a_whole_log_reads) {
+  Plan plan = makePlan(inverter(), typical());
+  Measures measures = readMeasures(plan, logOf(cleanMeasures(plan)));
+  BOOST_CHECK_EQUAL(measures.size(), plan.expectedKeys().size());
+}
+
+BOOST_AUTO_TEST_CASE(missing_or_garbled_output_fails) {
+  Plan plan = makePlan(inverter(), typical());
+  std::string good = logOf(cleanMeasures(plan));
+  auto replaced = [&](const std::string& from, const std::string& to) {
+    std::string text = good;
+    text.replace(text.find(from), from.size(), to);
+    return text;
+  };
+  std::string key = pointKey(0, 3, 4, "r", "d");
+  std::string line = "emchar " + key + " 5e-11\n";
+  BOOST_REQUIRE(has(good, line));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, "")); }),
+                  "delay of A to Y, input rise, slew 0.1 ns, load 0.022 pF has no value"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, "emchar " + key + "\n")); }), "has no value"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, "emchar " + key + " 5e-11x\n")); }), "not a number"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, "emchar " + key + " nan\n")); }), "not a number"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, line + line)); }), "printed twice"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced("emchar end\n", "")); }), "stopped before its last line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, line + "Error: measure  d_r  trig : out of interval\n")); }),
+                  "ngspice reported"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, line + "doAnalyses: TRAN:  Timestep too small\n")); }),
+                  "ngspice reported"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, replaced(line, line + "emchar t 9 0 0 r d 1\n")); }), "unexpected line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, ""); }), "stopped before its last line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(plan, "emchar end\n"); }), "has no value"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(model)
+
+BOOST_AUTO_TEST_CASE(settling_limit_is_two_percent) {
+  Plan plan = makePlan(inverter(), typical());
+  Measures measures = cleanMeasures(plan);
+  std::string key = pointKey(0, 2, 5, "f", "v");  // input falls, output rises to 1.8 V
+  measures[key] = 1.8 * (1 - 0.0199);
+  BOOST_CHECK_NO_THROW(buildModel(plan, measures, 3.2844));
+  measures[key] = 1.8 * (1 - 0.0201);
+  BOOST_CHECK(has(messageOf([&] { buildModel(plan, measures, 3.2844); }), "not within 2% of vdd"));
+}
+
+BOOST_AUTO_TEST_CASE(leakage_levels_within_ten_percent) {
+  Plan plan = makePlan(inverter(), typical());
+  Measures measures = cleanMeasures(plan);
+  std::size_t state = plan.leakageIndex({{"A", false}});
+  std::string key = "l " + std::to_string(state) + " o Y";
+  measures[key] = 1.8 * (1 - 0.099);
+  BOOST_CHECK_NO_THROW(buildModel(plan, measures, 3.2844));
+  measures[key] = 1.8 * (1 - 0.101);
+  BOOST_CHECK(has(messageOf([&] { buildModel(plan, measures, 3.2844); }), "not within 10% of vdd"));
+}
+
+BOOST_AUTO_TEST_CASE(energy_capacitance_and_leakage_by_hand) {
+  Plan plan = makePlan(inverter(), typical());
+  Measures measures = cleanMeasures(plan);
+  const std::size_t i = 3, j = 3;  // 0.1 ns, 0.01 pF
+  std::size_t high = plan.leakageIndex({{"A", true}});
+  std::size_t low = plan.leakageIndex({{"A", false}});
+  measures["l " + std::to_string(high) + " i"] = -1e-10;  // 180 pW with A high
+  measures["l " + std::to_string(low) + " i"] = -2e-12;   // 3.6 pW with A low
+  measures[pointKey(0, i, j, "f", "q")] = -25e-15;        // 45 fJ while Y rises
+  measures[pointKey(0, i, j, "r", "q")] = 1e-15;          // 1.8 fJ returned while Y falls
+  measures[pointKey(0, i, j, "r", "c")] = -3.6e-15;       // 2 fF
+  measures[pointKey(0, i, j, "f", "c")] = 3.24e-15;       // 1.8 fF
+  CellModel model = buildModel(plan, measures, 3.2844);
+  Windows windows = plan.windows(i, j);
+  double window = windows.fallEnd - windows.fallStart;
+
+  const TimingArc& arc = model.arcs.at(0);
+  BOOST_CHECK(arc.sense == Sense::Negative);
+  double rise = 45e-15 - 3.6e-12 * window - 0.01e-12 * 1.8 * 1.8;
+  BOOST_CHECK_CLOSE(arc.risePower[i][j], rise * 1e12, 1e-6);
+  BOOST_CHECK_CLOSE(arc.fallPower[i][j], (-1.8e-15 - 180e-12 * window) * 1e12, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("A").rise, 0.002, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("A").fall, 0.0018, 1e-6);
+  BOOST_CHECK_CLOSE(model.leakage.at(high).nanowatts, 0.18, 1e-6);
+  BOOST_CHECK_CLOSE(model.meanLeakage(), (0.18 + 0.0036) / 2, 1e-6);
+
+  // One 10 ns period: both edges, the load's CV2 once, and the mean leakage.
+  double cycle = rise + 0.01e-12 * 3.24 + (-1.8e-15 - 180e-12 * window) + (180e-12 + 3.6e-12) / 2 * 10e-9;
+  BOOST_CHECK_CLOSE(model.figures.cycleEnergyFj, cycle * 1e15, 1e-6);
+  BOOST_CHECK_CLOSE(model.figures.powerUw, cycle / 10e-9 * 1e6, 1e-6);
+  BOOST_CHECK_CLOSE(model.figures.pdpFj(), model.figures.powerUw * 0.05, 1e-6);
+  BOOST_CHECK_CLOSE(model.figures.edpFjNs(), model.figures.powerUw * 0.05 * 0.05, 1e-6);
+  BOOST_CHECK_CLOSE(model.figures.pepFjUw(), model.figures.powerUw * model.figures.powerUw * 0.05, 1e-6);
+}
+
+BOOST_AUTO_TEST_CASE(slowest_side_state_wins_in_either_order) {
+  CellCard card = parseCard(gateCard("em_xor", {"A", "B"}, {{"Y", "A^B"}}), "card");
+  Plan plan = makePlan(card, typical());
+  std::vector<std::size_t> fromA;
+  for (std::size_t v = 0; v < plan.variants.size(); ++v)
+    if (plan.variants[v].input == "A") fromA.push_back(v);
+  BOOST_REQUIRE_EQUAL(fromA.size(), 2u);
+  for (int order = 0; order < 2; ++order) {
+    Measures measures = cleanMeasures(plan);
+    std::size_t slow = fromA[order], fast = fromA[1 - order];
+    bool slowRises = plan.variants[slow].follows;  // the output edge when A rises
+    measures[pointKey(slow, 1, 2, "r", "d")] = 0.09e-9;
+    measures[pointKey(fast, 1, 2, "r", "d")] = 0.07e-9;
+    measures[pointKey(slow, 1, 2, "r", "s")] = 0.03e-9;
+    measures[pointKey(fast, 1, 2, "r", "s")] = 0.04e-9;
+    CellModel model = buildModel(plan, measures, 5);
+    const TimingArc& arc = model.arcs.at(0);
+    BOOST_CHECK(arc.sense == Sense::Non);
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellRise : arc.cellFall)[1][2], 0.09, 1e-6);
+    BOOST_CHECK_CLOSE((slowRises ? arc.riseTransition : arc.fallTransition)[1][2], 0.05, 1e-6);
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellFall : arc.cellRise)[1][2], 0.07, 1e-6);
+  }
+}
+
+BOOST_AUTO_TEST_CASE(worst_leakage_state_in_either_order) {
+  Plan plan = makePlan(inverter(), typical());
+  for (int order = 0; order < 2; ++order) {
+    Measures measures = cleanMeasures(plan);
+    measures["l 0 i"] = order ? -1e-10 : -2e-10;
+    measures["l 1 i"] = order ? -2e-10 : -1e-10;
+    CellModel model = buildModel(plan, measures, 3.2844);
+    BOOST_CHECK_CLOSE(model.worstLeakage().nanowatts, 0.36, 1e-6);
+    BOOST_CHECK(model.worstLeakage().inputs == plan.leakage[order ? 1 : 0].inputs);
+  }
+}
+
+BOOST_AUTO_TEST_CASE(slowest_arc_and_edge_set_the_delay_in_either_order) {
+  CellCard card = parseCard(gateCard("em_and", {"A", "B"}, {{"Y", "A&B"}}), "card");
+  Plan plan = makePlan(card, typical());
+  BOOST_REQUIRE_EQUAL(plan.variants.size(), 2u);
+  const std::size_t i = 3, j = 3;
+  for (int order = 0; order < 4; ++order) {
+    Measures measures = cleanMeasures(plan);
+    std::size_t slow = order % 2;
+    const char* edge = order < 2 ? "r" : "f";  // A or B rising raises Y
+    measures[pointKey(slow, i, j, edge, "d")] = 0.2e-9;
+    measures[pointKey(1 - slow, i, j, order < 2 ? "f" : "r", "d")] = 0.15e-9;
+    CellModel model = buildModel(plan, measures, 4);
+    BOOST_CHECK_EQUAL(model.figures.arcInput, plan.variants[slow].input);
+    BOOST_CHECK_EQUAL(model.figures.arcEdge, order < 2 ? "rise" : "fall");
+    BOOST_CHECK_CLOSE(model.figures.delayNs, 0.2, 1e-6);
+  }
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+BOOST_AUTO_TEST_SUITE(writers)
+
+BOOST_AUTO_TEST_CASE(liberty_holds_the_cell) {
+  Plan plan = makePlan(inverter(), typical());
+  CellModel model = buildModel(plan, cleanMeasures(plan), 3.2844);
+  CellCard tap = parseCard("name = \"em_tap_1\"\nkind = \"tap\"\nsummary = \"Tap\"\n[supply]\nVPWR = \"primary_power\"\nVGND = \"primary_ground\"\n", "tap");
+  std::string text = libertyText("emcasc__tt", typical(), {model, physicalModel(tap, typical(), 1.0948)}, "emchar");
+  BOOST_CHECK(text.rfind("/* Written by emchar", 0) == 0);
+  BOOST_CHECK(has(text, "operating_conditions (\"tt_025C_1v80\")"));
+  BOOST_CHECK(has(text, "cell (\"em_inv_1\")"));
+  BOOST_CHECK(has(text, "timing_sense : negative_unate;"));
+  BOOST_CHECK(has(text, "cell_rise (\"emcasc_delay_7x7\")"));
+  BOOST_CHECK(has(text, "index_1 (\"0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5\");"));
+  std::string tapPart = text.substr(text.find("cell (\"em_tap_1\")"));
+  BOOST_CHECK(has(tapPart, "area : 1.0948;"));
+  BOOST_CHECK(!has(tapPart, "\n    pin (\""));
+  BOOST_CHECK(!has(tapPart, "related_bias_pin"));
+}
+
+BOOST_AUTO_TEST_CASE(verilog_takes_the_stated_point) {
+  Plan plan = makePlan(inverter(), typical());
+  Measures measures = cleanMeasures(plan);
+  measures[pointKey(0, 3, 3, "f", "d")] = 0.130e-9;  // output rises
+  measures[pointKey(0, 3, 3, "r", "d")] = 0.078e-9;
+  CellModel model = buildModel(plan, measures, 3.2844);
+  std::string text = verilogText(model, "emchar", "lib/emcasc__tt.lib");
+  BOOST_CHECK(has(text, "`ifdef USE_POWER_PINS"));
+  BOOST_CHECK(has(text, "assign Y = powered ? ~A : 1'bx;"));
+  BOOST_CHECK(has(text, "(A => Y) = (0.1300, 0.0780);"));
+  measures[pointKey(0, 3, 3, "r", "d")] = -0.001e-9;
+  CellModel negative = buildModel(plan, measures, 3.2844);
+  BOOST_CHECK(has(messageOf([&] { verilogText(negative, "emchar", "lib"); }), "not positive"));
+}
+
+BOOST_AUTO_TEST_CASE(datasheet_states_the_figures) {
+  Plan plan = makePlan(inverter(), typical());
+  CellModel model = buildModel(plan, cleanMeasures(plan), 3.2844);
+  std::string text = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
+  BOOST_CHECK(has(text, "# em_inv_1"));
+  BOOST_CHECK(has(text, "build/char/tt/em_inv_1/deck.sp"));
+  BOOST_CHECK(has(text, "| PDP | fJ |"));
+  BOOST_CHECK(has(text, "P·P·D"));
+}
+
+BOOST_AUTO_TEST_CASE(area_comes_from_the_lef_size) {
+  std::string lef = "MACRO em_other\n  SIZE 9 BY 9 ;\nEND em_other\nMACRO em_inv_1\n  CLASS CORE ;\n  SIZE 1.380 BY 2.380 ;\nEND em_inv_1\n";
+  BOOST_CHECK_CLOSE(lefArea(lef, "em_inv_1"), 3.2844, 1e-9);
+  BOOST_CHECK(has(messageOf([&] { lefArea(lef, "em_buf_4"); }), "no SIZE"));
+  BOOST_CHECK(has(messageOf([&] { lefArea("MACRO em_inv_1\n SIZE 1.38 2.38 ;\n", "em_inv_1"); }), "garbled SIZE"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
