@@ -6,11 +6,14 @@ VIEWS ?= gds,mag,lef
 CMAKE_DIR = build/cmake
 CELLS = $(shell $(CMAKE_DIR)/emgen --list)
 CONFIG = signoff/emcasc.toml
+MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+LOGIC_CELLS = $(basename $(notdir $(shell grep -l -E '^kind = "(combinational|tie)"' cells/*.toml)))
 
-.PHONY: all build views unit block xor outline signoff check pending clean
+.PHONY: all build views lib copy-views cycle unit block xor outline signoff check pending clean
 
 all:
 	$(MAKE) --no-print-directory views
+	$(MAKE) --no-print-directory lib
 	$(MAKE) --no-print-directory block
 
 # BUILD
@@ -24,6 +27,27 @@ build: $(CMAKE_DIR)/CMakeCache.txt
 views: $(CMAKE_DIR)/CMakeCache.txt
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target emgen
 	$(CMAKE_DIR)/emgen --out build --views $(VIEWS)
+
+# CHARACTERISATION
+# emchar simulates the netlists that signoff extracts, so that both see the same parasitics.
+lib: $(CMAKE_DIR)/CMakeCache.txt
+	cmake --build $(CMAKE_DIR) -j $(JOBS) --target emchar
+	signoff extract $(CONFIG) -j $(JOBS) --out build/extract $(LOGIC_CELLS) > build/extract.log 2>&1 \
+	  || { cat build/extract.log; echo "signoff extract failed"; exit 1; }
+	$(CMAKE_DIR)/emchar --cards cells --corners signoff/emcasc.limits.toml --netlists build/extracted \
+	  --lef build/lef --models $(MODELS) --out build --jobs $(JOBS)
+
+# The committed views are copies of the last `make lib`; signoff's rebuilt check compares them.
+copy-views:
+	mkdir -p lib verilog doc/datasheets
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
+	cp build/datasheets/*.md doc/datasheets/
+
+# A separate deck drives em_inv_1 through whole periods and checks its Liberty and datasheet figures.
+cycle:
+	$(PYTHON) tests/checks/cycle_check.py tt
+	$(PYTHON) tests/checks/cycle_check.py ss
 
 # BLOCK
 block:
@@ -56,7 +80,7 @@ pending:
 
 check:
 	@rm -f build/stages.txt; status=0; \
-	for stage in build unit views block xor outline signoff; do \
+	for stage in build unit views lib cycle block xor outline signoff; do \
 	  scripts/stage $$stage $(MAKE) --no-print-directory $$stage || { status=1; break; }; \
 	done; \
 	echo; echo "STAGE WALL TIMES"; cat build/stages.txt; echo; \
