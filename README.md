@@ -2,8 +2,8 @@
 
 Emcasc is a small, fast standard-cell library for the SkyWater SKY130 process, built around one
 dual-edge flip-flop with DCVS gates for a dual-rail datapath, on its own 2.38 um row (the em7t
-site). Every layout is drawn by our C++17 generator, emgen, and every view is rebuilt from source
-and judged by `signoff`.
+site). Every layout is drawn by our C++17 generator, emgen, every timing and power view comes
+from our characteriser, emchar, and every view is rebuilt from source and judged by `signoff`.
 
 The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1 and em_fill_2.
 doc/template.rst gives the row and the cells, and signoff/pending lists every cell, figure and
@@ -13,9 +13,12 @@ check that is not met yet.
 
 | Command | What it does |
 |---|---|
-| `make` | builds emgen, writes every cell's GDS, Magic .mag and LEF into build/ and routes the block |
+| `make` | builds emgen and emchar, writes every cell's GDS, Magic .mag and LEF into build/, characterises the cells and routes the block |
+| `make lib` | extracts the cells with logic through `signoff extract` and runs emchar, which writes build/lib, build/verilog and build/datasheets |
+| `make copy-views` | copies those into lib/, verilog/ and doc/datasheets/, to be committed |
+| `make cycle` | checks em_inv_1's Liberty and datasheet against a separate whole-period simulation at tt and ss |
 | `make block` | places, routes and streams the block em_proof into build/block |
-| `make check` | builds and runs the unit tests, writes the views, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml`, then prints the wall time of each stage and signoff/pending |
+| `make check` | builds and runs the unit tests, writes the views, characterises, runs the cycle check, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml`, then prints the wall time of each stage and signoff/pending |
 
 `make check` is the test command. CI runs it through .ci/run on a fresh clone with an empty HOME.
 
@@ -34,6 +37,18 @@ no MOS. These three have no logic, so benches/supply.py stands in for the logic 
 It prints the current drawn from VPWR and VPB with every supply at its rail, and for em_tap_1
 whether Magic's extraction puts the n-well on VPWR and the substrate on VGND. Their rows in
 signoff/emcasc.toml bound the current at 1 pA and require both ties.
+
+## Characterisation
+
+emchar reads a TOML card for each cell in cells/ and the corners of
+signoff/emcasc.limits.toml. For each cell with logic and each corner it writes one ngspice deck
+that loads the kit's models once and runs every leakage state, arc and table point from a
+`.control` loop, and it runs the decks in parallel, one ngspice thread each, in
+build/char/CORNER/CELL. A failed measure, an ngspice error, a deck that stops or a number that
+does not parse ends the run with the cell, corner and measure named, and no Liberty is written.
+doc/characterisation.rst gives the measures, the limits, the second simulation and the CI
+budget. The committed lib/, verilog/ and doc/datasheets/ must equal what `make lib` writes,
+which signoff's rebuilt check holds them to.
 
 ## Block
 
@@ -69,15 +84,15 @@ The machine must provide these, on PATH or where named:
 | signoff | sign-off |
 | magic, netgen | the XOR test, and signoff's DRC, extraction and LVS |
 | klayout, with the Python module in `$PYTHON_EXE` | the XOR test, the outline check and the block's GDS |
-| ngspice | signoff's simulations and the supply bench, later the characteriser |
+| ngspice | emchar, the cycle check, signoff's simulations and the supply bench |
 | openroad | the block flow |
-| python3 | the supply bench |
+| python3 | the supply bench and the cycle check |
 | sky130A under `$PDK_ROOT` | the process kit |
 | the sky130hd platform under `$FLOW_HOME` | the technology LEF and layer map of the block flow |
 
 The build uses these Debian packages, which .ci/run installs when they are missing:
-build-essential, cmake, libboost-dev (Boost.Polygon) and libboost-test-dev (Boost.Test for the
-unit tests). The plan names no other package. The EDA tools above are the machine's own builds
+build-essential, cmake, libboost-dev (Boost.Polygon), libboost-test-dev (Boost.Test for the
+unit tests) and libtomlplusplus-dev (toml++, which reads the cell cards and the corners). The EDA tools above are the machine's own builds
 and are not installed from Debian: Debian 13 serves ngspice 44.2 where the plan names ngspice 45,
 serves no magic package, and its netgen-lvs (1.5.133) is older than the machine's 1.5.321.
 
@@ -87,12 +102,15 @@ serves no magic package, and its netgen-lvs (1.5.133) is older than the machine'
 |---|---|
 | src/geom | the geometry core: layer and rule tables, the cell object, GDS, Magic and LEF writers |
 | src/cells | the row template and one generator file for each cell family |
-| src/tools | emgen |
-| cells | hand-written CDL schematics |
+| src/char | emchar's engine: cards, decks, measures, Liberty, Verilog and datasheet writers |
+| src/tools | emgen and emchar |
+| cells | hand-written CDL schematics and one TOML card for each cell |
 | block | the block's structural Verilog, OpenROAD script, stream script and build script |
 | lef | committed LEF, written by emgen |
+| lib, verilog, doc/datasheets | committed Liberty, Verilog models and datasheets, written by emchar |
 | signoff | emcasc.toml, the locked emcasc.limits.toml, pending |
 | benches | the supply bench of the cells with no logic |
 | benches/review | study decks of the plan's reviews and of em_conb_1's start |
-| tests | unit tests, the XOR test, the outline check, fault patches |
-| doc | template.rst, plan_amendments.rst, design_review.rst |
+| tests | unit tests, the XOR test, the outline check, the cycle check, fault patches |
+| tests/cases | inputs we wrote for the tests, such as the cycle check's deck |
+| doc | template.rst, characterisation.rst, plan_amendments.rst, design_review.rst |
