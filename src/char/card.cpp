@@ -87,6 +87,8 @@ std::string kindName(CellKind kind) {
       return "tap";
     case CellKind::Fill:
       return "fill";
+    case CellKind::Flop:
+      return "flop";
   }
   return "";
 }
@@ -134,7 +136,8 @@ CellCard parseCard(const std::string& text, const std::string& source) {
     message << "line " << error.source().begin.line << ": " << error.description();
     fail(source, message.str());
   }
-  checkKeys(root, {"name", "kind", "footprint", "summary", "pin", "supply", "pairs", "grid", "stated"}, "", source);
+  checkKeys(root, {"name", "kind", "footprint", "summary", "pin", "supply", "pairs", "grid", "stated", "flop"}, "",
+            source);
 
   CellCard card;
   card.source = source;
@@ -146,6 +149,7 @@ CellCard parseCard(const std::string& text, const std::string& source) {
   else if (kind == "tie") card.kind = CellKind::Tie;
   else if (kind == "tap") card.kind = CellKind::Tap;
   else if (kind == "fill") card.kind = CellKind::Fill;
+  else if (kind == "flop") card.kind = CellKind::Flop;
   else fail(source, "unknown kind '" + kind + "'");
 
   // SIGNAL PINS
@@ -164,7 +168,9 @@ CellCard parseCard(const std::string& text, const std::string& source) {
       else if (direction == "output") pin.direction = Direction::Output;
       else fail(source, "pin " + pin.name + " has direction '" + direction + "'");
       std::string function = optionalString(*table, "function", source);
-      if (pin.direction == Direction::Output) {
+      if (pin.direction == Direction::Output && card.kind == CellKind::Flop) {
+        if (!function.empty()) fail(source, "flop output " + pin.name + " takes its state from [flop], not a function");
+      } else if (pin.direction == Direction::Output) {
         if (function.empty()) fail(source, "output " + pin.name + " has no function");
         try {
           pin.function = Function(function);
@@ -237,8 +243,40 @@ CellCard parseCard(const std::string& text, const std::string& source) {
     }
   }
 
+  if (card.kind == CellKind::Flop) {
+    const toml::table* flop = root["flop"].as_table();
+    if (!flop) fail(source, "a flop cell needs a flop table");
+    checkKeys(*flop, {"clock", "data", "output", "edges", "constraint_slew_ns"}, "flop.", source);
+    card.flop.clock = requireString(*flop, "clock", "flop", source);
+    card.flop.data = requireString(*flop, "data", "flop", source);
+    card.flop.output = requireString(*flop, "output", "flop", source);
+    const toml::array* edges = (*flop)["edges"].as_array();
+    if (!edges || edges->size() != 2 || (*edges)[0].value<std::string>() != std::optional<std::string>("rise") ||
+        (*edges)[1].value<std::string>() != std::optional<std::string>("fall"))
+      fail(source, "flop.edges must be [\"rise\", \"fall\"]; only dual-edge flops are characterised");
+    const toml::array* slews = (*flop)["constraint_slew_ns"].as_array();
+    if (!slews) fail(source, "flop has no list constraint_slew_ns");
+    for (const toml::node& node : *slews) {
+      auto value = node.value<double>();
+      if (!value || !std::isfinite(*value) || *value <= 0)
+        fail(source, "flop.constraint_slew_ns holds a value that is not a positive number");
+      if (!card.flop.constraintSlewNs.empty() && *value <= card.flop.constraintSlewNs.back())
+        fail(source, "flop.constraint_slew_ns does not increase");
+      card.flop.constraintSlewNs.push_back(*value);
+    }
+    if (card.flop.constraintSlewNs.size() != 3)
+      fail(source, "flop.constraint_slew_ns has " + std::to_string(card.flop.constraintSlewNs.size()) + " values, not 3");
+    if (card.inputs() != std::vector<std::string>{card.flop.clock, card.flop.data} &&
+        card.inputs() != std::vector<std::string>{card.flop.data, card.flop.clock})
+      fail(source, "a flop's inputs must be exactly its clock and its data");
+    if (card.outputs() != std::vector<std::string>{card.flop.output}) fail(source, "a flop's one output must be flop.output");
+    if (!card.pairs.empty()) fail(source, "a flop card has no pairs");
+  } else if (root.get("flop")) {
+    fail(source, "a " + kind + " cell has no flop table");
+  }
+
   // GRID AND STATED POINT
-  bool timed = card.kind == CellKind::Combinational;
+  bool timed = card.isTimed();
   const toml::table* grid = root["grid"].as_table();
   const toml::table* stated = root["stated"].as_table();
   if (timed) {
@@ -253,6 +291,8 @@ CellCard parseCard(const std::string& text, const std::string& source) {
     card.stated.frequencyMhz = requireNumber(*stated, "frequency_mhz", "stated", source);
     card.stated.slewIndex = indexOf(card.grid.slewNs, card.stated.slewNs, "slew_ns", source);
     card.stated.loadIndex = indexOf(card.grid.loadPf, card.stated.loadPf, "load_pf", source);
+    if (card.kind == CellKind::Flop)
+      card.stated.constraintIndex = indexOf(card.flop.constraintSlewNs, card.stated.slewNs, "slew_ns (in constraint_slew_ns)", source);
   } else if (grid || stated) {
     fail(source, "a " + kind + " cell has no timing, so no grid or stated table");
   }

@@ -10,13 +10,21 @@
 
 namespace emcasc::chr {
 
-enum class CellKind { Combinational, Tie, Tap, Fill };
+enum class CellKind { Combinational, Tie, Tap, Fill, Flop };
 enum class Direction { Input, Output };
 
 struct SignalPin {
   std::string name;
   Direction direction = Direction::Input;
-  std::optional<Function> function;  // outputs only
+  std::optional<Function> function;  // outputs of gates and ties
+};
+
+// A flip-flop whose output takes the data input on both edges of the clock.
+struct Flop {
+  std::string clock;
+  std::string data;
+  std::string output;
+  std::vector<double> constraintSlewNs;  // 3 values, clock and data slews of setup and hold
 };
 
 struct SupplyPin {
@@ -36,6 +44,7 @@ struct Stated {
   double frequencyMhz = 0;
   std::size_t slewIndex = 0;
   std::size_t loadIndex = 0;
+  std::size_t constraintIndex = 0;  // flops: the stated slew among the constraint slews
 };
 
 struct CellCard {
@@ -48,9 +57,11 @@ struct CellCard {
   std::vector<std::pair<std::string, std::string>> pairs;  // complementary inputs
   Grid grid;
   Stated stated;
+  Flop flop;  // kind flop only
   std::string source;  // the card's path
 
-  bool hasLogic() const { return kind == CellKind::Combinational || kind == CellKind::Tie; }
+  bool hasLogic() const { return kind == CellKind::Combinational || kind == CellKind::Tie || kind == CellKind::Flop; }
+  bool isTimed() const { return kind == CellKind::Combinational || kind == CellKind::Flop; }
   std::vector<std::string> inputs() const;
   std::vector<std::string> outputs() const;
   const SignalPin& pin(const std::string& name) const;

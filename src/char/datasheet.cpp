@@ -29,6 +29,13 @@ std::string figure(double value) {
 
 std::string deck(const std::string& pattern, const CellModel& model) {
   std::string text = pattern;
+  if (model.card.kind == CellKind::Flop) {
+    std::size_t at = text.rfind("deck.sp");
+    if (at != std::string::npos) {
+      std::string folder = text.substr(0, at);
+      text = folder + "rise/deck.sp and " + folder + "fall/deck.sp";
+    }
+  }
   for (const auto& [key, value] : {std::make_pair(std::string("{corner}"), model.corner.name),
                                    std::make_pair(std::string("{cell}"), model.card.name)}) {
     std::size_t at;
@@ -60,6 +67,32 @@ void grid(std::ostringstream& out, const std::string& title, const CellModel& mo
   }
 }
 
+void constraints(std::ostringstream& out, const std::vector<CellModel>& corners) {
+  const CellCard& card = corners.front().card;
+  const auto& slews = card.flop.constraintSlewNs;
+  out << "\n## Setup and hold\n\nEach limit is the least time, to 1 ps, from the data's 50% point to the clock's (setup) "
+         "or from the clock's to the data's (hold) at which the clock-to-Q grows by no more than "
+      << general(pushOut * 100)
+      << "% and the output settles. Rows are the clock's slew and columns the data's, both 20% to 80%.\n";
+  for (const auto& model : corners)
+    for (const auto& constraint : model.constraints)
+      for (bool dataRises : {true, false}) {
+        out << "\n" << (constraint.setup ? "Setup" : "Hold") << " (ps), data " << (dataRises ? "rising" : "falling")
+            << ", " << edgeName(constraint.clockEdge) << "ing clock, at " << model.corner.name << ":\n\n";
+        out << "| Clock (ns) \\ data (ns) |";
+        for (double slew : slews) out << " " << general(slew) << " |";
+        out << "\n|---|";
+        for (std::size_t j = 0; j < slews.size(); ++j) out << "---:|";
+        out << "\n";
+        const Table& values = dataRises ? constraint.rise : constraint.fall;
+        for (std::size_t i = 0; i < slews.size(); ++i) {
+          out << "| " << general(slews[i]) << " |";
+          for (double value : values[i]) out << " " << fixed(value * 1000, 1) << " |";
+          out << "\n";
+        }
+      }
+}
+
 }  // namespace
 
 std::string datasheetText(const std::vector<CellModel>& corners, const std::string& generator,
@@ -76,7 +109,11 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
   out << "\n## Pins\n\n| Pin | Direction | Function |\n|---|---|---|\n";
   for (const auto& pin : card.pins)
     out << "| " << pin.name << " | " << (pin.direction == Direction::Input ? "input" : "output") << " | "
-        << (pin.function ? pin.function->liberty() : "") << " |\n";
+        << (pin.function ? pin.function->liberty()
+                         : card.kind == CellKind::Flop && pin.name == card.flop.output
+                               ? "takes " + card.flop.data + " at both edges of " + card.flop.clock
+                               : "")
+        << " |\n";
   for (const auto& supply : card.supplies) out << "| " << supply.name << " | supply | " << supply.type << " |\n";
 
   // CORNERS
@@ -104,11 +141,19 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
 
     // FIGURES OF MERIT
     out << "\n## Power, delay and figures of merit\n\n";
-    out << "D is the delay of the slowest arc at its slower output edge, at " << point
-        << ". P is the average power drawn from the supplies while that arc's input toggles at "
-        << general(card.stated.frequencyMhz)
-        << " MHz (one rise and one fall each period) and the other inputs hold the arc's side state; it includes the "
-           "load's CV2 and the leakage. PDP = P·D, EDP = P·D·D and PEP = P·P·D, as section III of \"Design of Double "
+    if (card.kind == CellKind::Flop)
+      out << "D is the least D to Q delay, the setup plus clock-to-Q of the slower clock edge and data edge, at "
+          << point << ". P is the average power drawn from the supplies while " << card.flop.clock << " runs at "
+          << general(card.stated.frequencyMhz) << " MHz and " << card.flop.data
+          << " changes once each half period, so that both edges store a new bit; it includes the load's CV2 and the "
+             "mean leakage. ";
+    else
+      out << "D is the delay of the slowest arc at its slower output edge, at " << point
+          << ". P is the average power drawn from the supplies while that arc's input toggles at "
+          << general(card.stated.frequencyMhz)
+          << " MHz (one rise and one fall each period) and the other inputs hold the arc's side state; it includes the "
+             "load's CV2 and the leakage. ";
+    out << "PDP = P·D, EDP = P·D·D and PEP = P·P·D, as section III of \"Design of Double "
            "Latch-Multiplexed Outputs Paradigm Based Power Gated Dual Edge Triggering Flip-Flop\" defines them.\n\n";
     out << "| Figure | Unit |";
     for (const auto& model : corners) out << " " << model.corner.name << " |";
@@ -117,6 +162,12 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     out << "\n| D, " << typical.figures.arcInput << " to " << typical.figures.arcOutput << " | ps |";
     for (const auto& model : corners)
       out << " " << fixed(model.figures.delayNs * 1000, 2) << " (" << model.figures.arcEdge << ") |";
+    if (card.kind == CellKind::Flop) {
+      out << "\n| setup in D | ps |";
+      for (const auto& model : corners) out << " " << fixed(model.figures.setupNs * 1000, 2) << " |";
+      out << "\n| clock-to-Q in D | ps |";
+      for (const auto& model : corners) out << " " << fixed(model.figures.clockToQNs * 1000, 2) << " |";
+    }
     out << "\n| Energy per period | fJ |";
     for (const auto& model : corners) out << " " << fixed(model.figures.cycleEnergyFj, 3) << " |";
     out << "\n| P | uW |";
@@ -132,10 +183,17 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     // TABLES
     for (std::size_t a = 0; a < typical.arcs.size(); ++a) {
       const TimingArc& arc = typical.arcs[a];
-      out << "\n## " << arc.input << " to " << arc.output << "\n\n";
-      out << "The arc is " << senseName(arc.sense) << ". Delays run from 50% of the input to 50% of the output, "
-             "slews from 20% to 80%, and each table gives the slowest side state. Energy is drawn from the supplies, "
-             "less leakage and, on the output's rise, the load's CV2.\n";
+      if (arc.clockEdge) {
+        out << "\n## " << arc.input << " to " << arc.output << " at the " << edgeName(*arc.clockEdge) << "ing edge\n\n";
+        out << "Delays run from 50% of the clock to 50% of the output, slews from 20% to 80%, each with the data "
+               "set up long before. Energy is drawn from the supplies, less leakage and, on the output's rise, the "
+               "load's CV2.\n";
+      } else {
+        out << "\n## " << arc.input << " to " << arc.output << "\n\n";
+        out << "The arc is " << senseName(arc.sense) << ". Delays run from 50% of the input to 50% of the output, "
+               "slews from 20% to 80%, and each table gives the slowest side state. Energy is drawn from the supplies, "
+               "less leakage and, on the output's rise, the load's CV2.\n";
+      }
       for (const auto& model : corners) {
         const TimingArc& own = model.arcs.at(a);
         grid(out, "Delay, output rising (ps)", model, own.cellRise, 1000, 2, deckPattern);
@@ -146,6 +204,7 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
         grid(out, "Energy, output falling (fJ)", model, own.fallPower, 1000, 3, deckPattern);
       }
     }
+    if (card.kind == CellKind::Flop) constraints(out, corners);
   } else {
     out << "\n## Power and delay\n\nNo output of the cell ever switches, so it has no delay, no switching energy and "
            "no PDP, EDP or PEP. Its power is its leakage.\n";

@@ -64,8 +64,8 @@ std::vector<std::string> subcktPorts(const std::string& netlistText, const std::
   return ports;
 }
 
-std::string deckText(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
-                     const std::string& modelLibrary) {
+std::string deckHeader(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
+                       const std::string& modelLibrary) {
   const CellCard& card = plan.card;
   const Corner& corner = plan.corner;
   const double vdd = corner.vdd;
@@ -79,7 +79,9 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
     throw std::runtime_error(card.name + ": the netlist's ports differ from the card's pins and supplies");
 
   std::ostringstream deck;
-  deck << "* emchar: " << card.name << " at " << corner.name << " (" << corner.conditions() << ")\n";
+  deck << "* emchar: " << card.name << " at " << corner.name << " (" << corner.conditions() << ")";
+  if (card.kind == CellKind::Flop) deck << ", clock " << edgeName(plan.clockEdge);
+  deck << "\n";
   deck << ".lib \"" << modelLibrary << "\" " << corner.process << "\n";
   deck << ".temp " << number(corner.temp) << "\n";
   deck << ".param vdd=" << number(vdd) << "\n";
@@ -92,14 +94,32 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
   }
 
   // INPUTS, LOADS AND THE CELL
-  for (const auto& input : card.inputs())
-    deck << source(input) << " " << lower(input) << " 0 pulse(0 0 0 1e-12 1e-12 1e-09 2e-09)\n";
-  double statedLoad = card.kind == CellKind::Combinational ? card.stated.loadPf * 1e-12 : 1e-15;
+  for (const auto& input : card.inputs()) {
+    if (card.kind == CellKind::Flop) {
+      deck << source(input) << " " << lower(input) << " 0 pwl(";
+      for (int point = 0; point < 11; ++point) deck << (point ? " " : "") << point << "e-09 0";
+      deck << ")\n";
+    } else {
+      deck << source(input) << " " << lower(input) << " 0 pulse(0 0 0 1e-12 1e-12 1e-09 2e-09)\n";
+    }
+  }
+  double statedLoad = card.isTimed() ? card.stated.loadPf * 1e-12 : 1e-15;
   for (const auto& output : card.outputs()) deck << "c" << lower(output) << " " << lower(output) << " 0 " << number(statedLoad) << "\n";
   deck << "xdut";
   for (const auto& port : ports) deck << " " << lower(port);
   deck << " " << card.name << "\n\n";
+  return deck.str();
+}
 
+std::string deckText(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
+                     const std::string& modelLibrary) {
+  const CellCard& card = plan.card;
+  const double vdd = plan.corner.vdd;
+  std::string header = deckHeader(plan, netlistPath, ports, modelLibrary);
+  if (card.kind == CellKind::Flop) return flopDeckText(plan, header);
+  double statedLoad = card.isTimed() ? card.stated.loadPf * 1e-12 : 1e-15;
+  std::ostringstream deck;
+  deck << header;
   deck << ".control\n";
   std::string current = "i(" + source(card.supplyOf("primary_power")) + ")";
   if (!card.supplyOf("nwell").empty()) current += " + i(" + source(card.supplyOf("nwell")) + ")";

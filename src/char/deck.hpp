@@ -14,4 +14,11 @@ std::vector<std::string> subcktPorts(const std::string& netlistText, const std::
 std::string deckText(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
                      const std::string& modelLibrary);
 
+// The title, models, supplies, sources and the cell, up to the .control section.
+std::string deckHeader(const Plan& plan, const std::string& netlistPath, const std::vector<std::string>& ports,
+                       const std::string& modelLibrary);
+
+// A flop's deck for the plan's clock edge: leakage, clock-to-Q tables, setup and hold searches.
+std::string flopDeckText(const Plan& plan, const std::string& header);
+
 }  // namespace emcasc::chr

@@ -61,6 +61,118 @@ void pgPins(std::ostringstream& out, const CellCard& card) {
   }
 }
 
+void constraintTable(std::ostringstream& out, const std::string& indent, const std::string& group,
+                     const std::vector<double>& slews, const Table& values) {
+  out << indent << group << " (\"emcasc_constraint_3x3\") {\n";
+  out << indent << "  index_1 (\"" << list(slews) << "\");\n";
+  out << indent << "  index_2 (\"" << list(slews) << "\");\n";
+  out << indent << "  values (";
+  for (std::size_t i = 0; i < values.size(); ++i)
+    out << (i ? ", \\\n" + indent + "          " : "") << "\"" << list(values[i]) << "\"";
+  out << ");\n" << indent << "}\n";
+}
+
+void scalar(std::ostringstream& out, const std::string& indent, const std::string& group, double value) {
+  out << indent << group << " (scalar) {\n" << indent << "  values (\"" << number(value) << "\");\n" << indent << "}\n";
+}
+
+void flopCell(std::ostringstream& out, const CellModel& model) {
+  const CellCard& card = model.card;
+  const Flop& flop = card.flop;
+  const std::string power = card.supplyOf("primary_power");
+  const std::string ground = card.supplyOf("primary_ground");
+
+  // STATE: Q takes D at either clock edge and holds it while the clock is still
+  out << "    statetable (\"" << flop.clock << " " << flop.data << "\", \"IQ\") {\n";
+  out << "      table : \"R L : - : L, R H : - : H, F L : - : L, F H : - : H, L - : - : N, H - : - : N\";\n";
+  out << "    }\n";
+
+  // LEAKAGE
+  out << "    cell_leakage_power : " << number(model.meanLeakage()) << ";\n";
+  for (const auto& state : model.leakage) {
+    out << "    leakage_power () {\n";
+    out << "      when : \"" << whenText(state.inputs) << "\";\n";
+    out << "      value : " << number(state.nanowatts) << ";\n";
+    out << "    }\n";
+  }
+
+  // CLOCK
+  const PinCapacitance& clock = model.capacitance.at(flop.clock);
+  out << "    pin (\"" << flop.clock << "\") {\n";
+  out << "      direction : input;\n      clock : true;\n";
+  out << "      capacitance : " << number(clock.mean()) << ";\n";
+  out << "      rise_capacitance : " << number(clock.rise) << ";\n";
+  out << "      fall_capacitance : " << number(clock.fall) << ";\n";
+  out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
+  out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  out << "      internal_power () {\n";
+  for (const auto& [group, values] : {std::make_pair("rise_power", &model.clockRisePower),
+                                      std::make_pair("fall_power", &model.clockFallPower)}) {
+    out << "        " << group << " (\"emcasc_input_7\") {\n";
+    out << "          index_1 (\"" << list(card.grid.slewNs) << "\");\n";
+    out << "          values (\"" << list(*values) << "\");\n";
+    out << "        }\n";
+  }
+  out << "      }\n    }\n";
+
+  // DATA, with setup and hold at both clock edges
+  const PinCapacitance& data = model.capacitance.at(flop.data);
+  out << "    pin (\"" << flop.data << "\") {\n";
+  out << "      direction : input;\n";
+  out << "      capacitance : " << number(data.mean()) << ";\n";
+  out << "      rise_capacitance : " << number(data.rise) << ";\n";
+  out << "      fall_capacitance : " << number(data.fall) << ";\n";
+  out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
+  out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  for (const auto& constraint : model.constraints) {
+    out << "      timing () {\n";
+    out << "        related_pin : \"" << flop.clock << "\";\n";
+    out << "        timing_type : " << (constraint.setup ? "setup_" : "hold_")
+        << (constraint.clockEdge == Edge::Rise ? "rising" : "falling") << ";\n";
+    constraintTable(out, "        ", "rise_constraint", flop.constraintSlewNs, constraint.rise);
+    constraintTable(out, "        ", "fall_constraint", flop.constraintSlewNs, constraint.fall);
+    out << "      }\n";
+  }
+  out << "      internal_power () {\n";
+  scalar(out, "        ", "rise_power", model.dataRisePower);
+  scalar(out, "        ", "fall_power", model.dataFallPower);
+  out << "      }\n    }\n";
+
+  // OUTPUT
+  out << "    pin (\"" << flop.output << "\") {\n";
+  out << "      direction : output;\n";
+  out << "      state_function : \"IQ\";\n";
+  out << "      power_down_function : \"(!" << power << " + " << ground << ")\";\n";
+  out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  double slowest = 0;
+  for (const auto& arc : model.arcs) slowest = std::max({slowest, tableMax(arc.riseTransition), tableMax(arc.fallTransition)});
+  out << "      max_capacitance : " << number(card.grid.loadPf.back()) << ";\n";
+  out << "      max_transition : " << number(slowest) << ";\n";
+  for (const auto& arc : model.arcs) {
+    out << "      timing () {\n";
+    out << "        related_pin : \"" << arc.input << "\";\n";
+    out << "        timing_type : " << (*arc.clockEdge == Edge::Rise ? "rising_edge" : "falling_edge") << ";\n";
+    table(out, "        ", "cell_rise", "emcasc_delay_7x7", card.grid, arc.cellRise);
+    table(out, "        ", "rise_transition", "emcasc_delay_7x7", card.grid, arc.riseTransition);
+    table(out, "        ", "cell_fall", "emcasc_delay_7x7", card.grid, arc.cellFall);
+    table(out, "        ", "fall_transition", "emcasc_delay_7x7", card.grid, arc.fallTransition);
+    out << "      }\n";
+  }
+  // Liberty takes one table for both clock edges, so each entry is the larger.
+  TimingArc worst = model.arcs.at(0);
+  for (const auto& arc : model.arcs)
+    for (std::size_t i = 0; i < worst.risePower.size(); ++i)
+      for (std::size_t j = 0; j < worst.risePower[i].size(); ++j) {
+        worst.risePower[i][j] = std::max(worst.risePower[i][j], arc.risePower[i][j]);
+        worst.fallPower[i][j] = std::max(worst.fallPower[i][j], arc.fallPower[i][j]);
+      }
+  out << "      internal_power () {\n";
+  out << "        related_pin : \"" << flop.clock << "\";\n";
+  table(out, "        ", "rise_power", "emcasc_energy_7x7", card.grid, worst.risePower);
+  table(out, "        ", "fall_power", "emcasc_energy_7x7", card.grid, worst.fallPower);
+  out << "      }\n    }\n";
+}
+
 void cell(std::ostringstream& out, const CellModel& model) {
   const CellCard& card = model.card;
   const std::string power = card.supplyOf("primary_power");
@@ -70,6 +182,11 @@ void cell(std::ostringstream& out, const CellModel& model) {
   if (!card.footprint.empty()) out << "    cell_footprint : \"" << card.footprint << "\";\n";
   pgPins(out, card);
   if (!card.hasLogic()) {
+    out << "  }\n";
+    return;
+  }
+  if (card.kind == CellKind::Flop) {
+    flopCell(out, model);
     out << "  }\n";
     return;
   }
@@ -193,6 +310,20 @@ std::string libertyText(const std::string& library, const Corner& corner, const 
   out << "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n";
   out << "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n";
   out << "  }\n";
+  bool flops = false;
+  for (const auto& model : cells) flops = flops || model.card.kind == CellKind::Flop;
+  if (flops) {
+    out << "  lu_table_template (\"emcasc_constraint_3x3\") {\n";
+    out << "    variable_1 : related_pin_transition;\n";
+    out << "    variable_2 : constrained_pin_transition;\n";
+    out << "    index_1 (\"1, 2, 3\");\n";
+    out << "    index_2 (\"1, 2, 3\");\n";
+    out << "  }\n";
+    out << "  power_lut_template (\"emcasc_input_7\") {\n";
+    out << "    variable_1 : input_transition_time;\n";
+    out << "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+    out << "  }\n";
+  }
   out << "  power_lut_template (\"emcasc_energy_7x7\") {\n";
   out << "    variable_1 : input_transition_time;\n";
   out << "    variable_2 : total_output_net_capacitance;\n";

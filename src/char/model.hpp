@@ -1,6 +1,7 @@
 #pragma once
 
 #include <map>
+#include <optional>
 #include <string>
 #include <vector>
 
@@ -13,14 +14,23 @@ using Table = std::vector<std::vector<double>>;  // [slew][load]
 
 enum class Sense { Positive, Negative, Non };
 
-// One input to one output, the slowest side state at each point.
+// One input to one output, the slowest side state at each point. A flop's arcs run from the
+// clock at one edge, indexed by the clock's slew.
 struct TimingArc {
   std::string input;
   std::string output;
   Sense sense = Sense::Non;
+  std::optional<Edge> clockEdge;
   Table cellRise, cellFall;              // ns
   Table riseTransition, fallTransition;  // ns
   Table risePower, fallPower;            // pJ, by the output's edge
+};
+
+// Setup or hold of a flop's data at one clock edge, by the data's edge: [clock slew][data slew], ns.
+struct Constraint {
+  Edge clockEdge = Edge::Rise;
+  bool setup = true;
+  Table rise, fall;
 };
 
 struct PinCapacitance {
@@ -38,7 +48,9 @@ struct LeakagePower {
 struct Figures {
   std::string arcInput, arcOutput;  // the slowest arc
   std::string arcEdge;              // the output edge that is slowest
-  double delayNs = 0;               // D: the slowest arc's slower edge
+  double delayNs = 0;               // D: the slowest arc's slower edge; a flop's D to Q
+  double setupNs = 0;               // flops: the setup and clock-to-Q that make up D
+  double clockToQNs = 0;
   double powerUw = 0;               // P: that arc's input toggling at the stated frequency
   double cycleEnergyFj = 0;         // energy of one period, load included
   double pdpFj() const { return powerUw * delayNs; }                  // uW * ns = fJ
@@ -55,6 +67,11 @@ struct CellModel {
   std::vector<LeakagePower> leakage;
   Figures figures;
 
+  // FLOPS
+  std::vector<Constraint> constraints;
+  std::vector<double> clockRisePower, clockFallPower;  // pJ by clock slew, the output holding
+  double dataRisePower = 0, dataFallPower = 0;         // pJ at the stated slew, the clock holding
+
   double meanLeakage() const;
   const LeakagePower& worstLeakage() const;
 };
@@ -64,6 +81,8 @@ constexpr double settleShare = 0.02;  // output within 2% of vdd of its rail at 
 constexpr double levelShare = 0.10;   // each leakage state's outputs within 10% of vdd of their rails
 
 CellModel buildModel(const Plan& plan, const Measures& measures, double areaUm2);
+CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const Plan& fall, const Measures& fallMeasures,
+                         double areaUm2);
 CellModel physicalModel(const CellCard& card, const Corner& corner, double areaUm2);
 
 std::string senseName(Sense sense);

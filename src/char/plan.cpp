@@ -45,7 +45,47 @@ std::vector<std::string> split(const std::string& key) {
 
 std::string edgeName(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
 
+double holdFor(double loadPf) { return (settleFloorNs + settleNsPerPf * loadPf) * 1e-9; }
+
+FlopTimes flopTimes(double clockRamp, double dataRamp, double settle, double quiet) {
+  FlopTimes times;
+  times.clockRamp = clockRamp;
+  times.dataRamp = dataRamp;
+  times.settle = settle;
+  times.quiet = quiet;
+  times.prep = rampStartNs * 1e-9;
+  times.dataRise = times.prep + clockRamp + settle;
+  times.measuredFirst = times.dataRise + dataRamp + quiet;
+  times.returnEdge = times.measuredFirst + clockRamp + settle;
+  times.dataFall = times.returnEdge + clockRamp + quiet;
+  times.measuredSecond = times.dataFall + dataRamp + quiet;
+  times.end = times.measuredSecond + clockRamp + settle;
+  return times;
+}
+
+std::vector<Plan> makeFlopPlans(const CellCard& card, const Corner& corner) {
+  if (card.kind != CellKind::Flop) throw std::runtime_error(card.name + " is not a flop");
+  std::vector<Plan> plans;
+  for (Edge edge : {Edge::Rise, Edge::Fall}) {
+    Plan plan;
+    plan.card = card;
+    plan.corner = corner;
+    plan.clockEdge = edge;
+    if (edge == Edge::Rise)
+      for (bool clock : {false, true})
+        for (bool data : {false, true}) {
+          LeakageState state;
+          state.inputs = {{card.flop.clock, clock}, {card.flop.data, data}};
+          state.outputs = {{card.flop.output, data}};  // just stored by the clock's last edge
+          plan.leakage.push_back(state);
+        }
+    plans.push_back(plan);
+  }
+  return plans;
+}
+
 Plan makePlan(const CellCard& card, const Corner& corner) {
+  if (card.kind == CellKind::Flop) throw std::runtime_error(card.name + " is a flop, whose decks come from makeFlopPlans");
   if (!card.hasLogic()) throw std::runtime_error(card.name + " is a " + kindName(card.kind) + " cell and is not simulated");
   Plan plan;
   plan.card = card;
@@ -98,7 +138,7 @@ Plan makePlan(const CellCard& card, const Corner& corner) {
 Windows Plan::windows(std::size_t slewIndex, std::size_t loadIndex) const {
   Windows windows;
   windows.ramp = card.grid.slewNs.at(slewIndex) / slewShare * 1e-9;
-  double hold = (settleFloorNs + settleNsPerPf * card.grid.loadPf.at(loadIndex)) * 1e-9;
+  double hold = holdFor(card.grid.loadPf.at(loadIndex));
   windows.riseStart = rampStartNs * 1e-9;
   windows.riseEnd = windows.riseStart + windows.ramp + hold;
   windows.fallStart = windows.riseEnd;
@@ -116,6 +156,29 @@ std::size_t Plan::leakageIndex(const std::map<std::string, bool>& inputs) const 
 // a state's supply current and "l STATE o PIN" for an output's level in that state.
 std::vector<std::string> Plan::expectedKeys() const {
   std::vector<std::string> keys;
+  if (card.kind == CellKind::Flop) {
+    // "k I J EVENT MEASURE": r and f the measured edges storing 1 and 0, n the return edge,
+    // u and w the data rising and falling; "x|s|h CI DI EDGE": references, setups, holds.
+    for (std::size_t state = 0; state < leakage.size(); ++state) {
+      keys.push_back("l " + std::to_string(state) + " i");
+      keys.push_back("l " + std::to_string(state) + " o " + card.flop.output);
+    }
+    for (std::size_t i = 0; i < card.grid.slewNs.size(); ++i)
+      for (std::size_t j = 0; j < card.grid.loadPf.size(); ++j) {
+        std::string point = "k " + std::to_string(i) + " " + std::to_string(j) + " ";
+        for (const char* event : {"r", "f"})
+          for (const char* measure : {"d", "s", "q", "c", "v"}) keys.push_back(point + event + " " + measure);
+        for (const char* event : {"n", "u", "w"})
+          for (const char* measure : {"q", "c", "v"}) keys.push_back(point + event + " " + measure);
+      }
+    for (std::size_t ci = 0; ci < card.flop.constraintSlewNs.size(); ++ci)
+      for (std::size_t di = 0; di < card.flop.constraintSlewNs.size(); ++di)
+        for (const char* kind : {"x", "s", "h"})
+          for (const char* edge : {"r", "f"})
+            keys.push_back(std::string(kind) + " " + std::to_string(ci) + " " + std::to_string(di) + " " + edge);
+    keys.push_back("end");
+    return keys;
+  }
   for (std::size_t state = 0; state < leakage.size(); ++state) {
     keys.push_back("l " + std::to_string(state) + " i");
     for (const auto& output : card.outputs()) keys.push_back("l " + std::to_string(state) + " o " + output);
@@ -140,6 +203,26 @@ std::string Plan::describe(const std::string& key) const {
       text << "leakage state " << words[1];
       if (words[2] == "i") text << ", supply current";
       else if (words.size() == 4) text << ", level of " << words[3];
+      return text.str();
+    }
+    if (words.size() == 5 && words[0] == "k") {
+      static const std::map<std::string, std::string> events = {
+          {"r", "clock edge storing 1"}, {"f", "clock edge storing 0"}, {"n", "clock edge keeping 1"},
+          {"u", "data rise"}, {"w", "data fall"}};
+      static const std::map<std::string, std::string> measures = {
+          {"d", "clock-to-Q delay"}, {"s", "output slew"}, {"q", "supply charge"}, {"c", "input charge"},
+          {"v", "settled output"}};
+      text << measures.at(words[4]) << " at the " << events.at(words[3]) << ", " << edgeName(clockEdge)
+           << " deck, clock slew " << card.grid.slewNs.at(std::stoul(words[1])) << " ns, load "
+           << card.grid.loadPf.at(std::stoul(words[2])) << " pF";
+      return text.str();
+    }
+    if (words.size() == 4 && (words[0] == "x" || words[0] == "s" || words[0] == "h")) {
+      static const std::map<std::string, std::string> kinds = {
+          {"x", "reference clock-to-Q"}, {"s", "setup"}, {"h", "hold"}};
+      text << kinds.at(words[0]) << " of data " << (words[3] == "r" ? "rise" : "fall") << " at the clock "
+           << edgeName(clockEdge) << ", clock slew " << card.flop.constraintSlewNs.at(std::stoul(words[1]))
+           << " ns, data slew " << card.flop.constraintSlewNs.at(std::stoul(words[2])) << " ns";
       return text.str();
     }
     if (words.size() == 6 && words[0] == "t") {

@@ -36,11 +36,22 @@ struct Windows {
   double fallEnd = 0;
 };
 
+// The times of one flop transient. The clock starts after the measured edge's level, and its
+// first edge stores 0 (prep); D rises, the measured edge stores 1, the return edge keeps it, D
+// falls and the measured edge stores 0.
+struct FlopTimes {
+  double clockRamp = 0, dataRamp = 0;
+  double settle = 0;  // after an edge that moves the output
+  double quiet = 0;   // after one that should not
+  double prep = 0, dataRise = 0, measuredFirst = 0, returnEdge = 0, dataFall = 0, measuredSecond = 0, end = 0;
+};
+
 struct Plan {
   CellCard card;
   Corner corner;
   std::vector<ArcVariant> variants;
   std::vector<LeakageState> leakage;
+  Edge clockEdge = Edge::Rise;  // flops: the edge this deck measures
 
   Windows windows(std::size_t slewIndex, std::size_t loadIndex) const;
   std::vector<std::string> expectedKeys() const;
@@ -52,13 +63,35 @@ struct Plan {
 constexpr double slewShare = 0.6;
 constexpr double rampStartNs = 0.1;
 constexpr double settleFloorNs = 1.0;
-constexpr double settleNsPerPf = 100.0;
+constexpr double settleNsPerPf = 60.0;
 
 // ngspice's own step control passes over fast edges when the step may grow to the ramp, and
-// 2 ps keeps every delay within 0.1% and every slew within 1.3% of a 0.5 ps run.
-constexpr double maxStepNs = 0.002;
+// 2 ps keeps every delay within 0.1% and every slew within 1.3% of a 0.5 ps run. At exactly
+// 2 ps, ngspice stopped at a flop's PWL corner ("timestep too small" at the data source, its
+// last step shrunk to 1e-24 s), and 1.999 ps passed the same transient.
+constexpr double maxStepNs = 0.001999;
 
 Plan makePlan(const CellCard& card, const Corner& corner);
+
+// A flop's two decks at one corner, split by clock edge; leakage runs in the first.
+std::vector<Plan> makeFlopPlans(const CellCard& card, const Corner& corner);
+FlopTimes flopTimes(double clockRamp, double dataRamp, double settle, double quiet);
+double holdFor(double loadPf);  // seconds for an output to settle into the load
+
+// Searches start this far either side of their neighbour's result, and the first of each
+// series this far either side of zero; a bracket that misses doubles at most this often.
+constexpr double searchNearNs = 0.016;
+constexpr double searchFarNs = 0.256;
+constexpr int searchWidenings = 8;
+constexpr double searchResolutionNs = 0.001;
+constexpr double pushOut = 0.10;  // clock-to-Q may grow by 10% at a setup or hold
+constexpr double searchMarginNs = 1.0;  // added to a search's windows so data edges can move
+constexpr double quietNs = 0.5;          // after an edge that should not move the output
+
+// A search judges the output's 50% crossing at a fixed time, which a 5 ps step gives to within
+// 0.1 ps; the tables keep the finer step, for their slews. Like the tables' step it is kept off
+// the round value, at which ngspice stopped at the end of some transients.
+constexpr double searchStepNs = 0.004999;
 std::string edgeName(Edge edge);
 
 }  // namespace emcasc::chr

@@ -32,17 +32,23 @@ Measures readMeasures(const Plan& plan, const std::string& logText) {
   int number = 0;
   while (std::getline(stream, line)) {
     ++number;
+    std::istringstream words(line);
+    std::string first;
+    words >> first;
+    std::vector<std::string> parts;
+    std::string word;
+    while (words >> word) parts.push_back(word);
+    if (first == "emchar" && !parts.empty() && parts[0] == "error") {
+      std::string text;
+      for (std::size_t i = 1; i < parts.size(); ++i) text += (i > 1 ? " " : "") + parts[i];
+      throw std::runtime_error(where + "the deck reported: " + text);
+    }
+
     std::string folded = lower(line);
     if (contains(folded, "error") || contains(folded, "failed") || contains(folded, "aborted") ||
         contains(folded, "timestep too small") || contains(folded, "singular matrix"))
       throw std::runtime_error(where + "ngspice reported, at line " + std::to_string(number) + " of its log: " + line);
-
-    std::istringstream words(line);
-    std::string first;
-    if (!(words >> first) || first != "emchar") continue;
-    std::vector<std::string> parts;
-    std::string word;
-    while (words >> word) parts.push_back(word);
+    if (first != "emchar") continue;
     if (parts.size() == 1 && parts[0] == "end") {
       if (measures.count("end")) throw std::runtime_error(where + "the deck ended twice");
       measures["end"] = 1;

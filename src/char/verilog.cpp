@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cstdio>
 #include <sstream>
 #include <stdexcept>
@@ -53,15 +54,54 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
   if (card.hasLogic()) out << "    wire powered = 1'b1;\n";
   out << "`endif\n";
 
+  // STATE: both clock edges store D
+  if (card.kind == CellKind::Flop) {
+    const Flop& flop = card.flop;
+    out << "\n    reg state;\n";
+    out << "    always @(posedge " << flop.clock << " or negedge " << flop.clock << ") state <= " << flop.data << ";\n";
+    out << "    assign " << flop.output << " = powered ? state : 1'bx;\n";
+  }
+
   // FUNCTION
-  if (card.hasLogic()) {
+  if (card.kind != CellKind::Flop && card.hasLogic()) {
     out << "\n";
     for (const auto& output : card.outputs())
       out << "    assign " << output << " = powered ? " << card.pin(output).function->verilog() << " : 1'bx;\n";
   }
 
-  // DELAYS, at the stated point
-  if (!typical.arcs.empty()) {
+  // DELAYS AND CHECKS, at the stated point
+  if (card.kind == CellKind::Flop) {
+    const Flop& flop = card.flop;
+    const std::size_t i = card.stated.slewIndex;
+    const std::size_t j = card.stated.loadIndex;
+    const std::size_t c = card.stated.constraintIndex;
+    out << "\n    specify\n";
+    for (const auto& arc : typical.arcs) {
+      const char* edge = *arc.clockEdge == Edge::Rise ? "posedge" : "negedge";
+      out << "        (" << edge << " " << flop.clock << " => (" << flop.output << " +: " << flop.data << ")) = ("
+          << delay(arc.cellRise[i][j]) << ", " << delay(arc.cellFall[i][j]) << ");\n";
+    }
+    // $setuphold takes the larger limit of the two data edges, and may be negative.
+    for (Edge clockEdge : {Edge::Rise, Edge::Fall}) {
+      double setup = 0, hold = 0;
+      bool haveSetup = false, haveHold = false;
+      for (const auto& constraint : typical.constraints) {
+        if (constraint.clockEdge != clockEdge) continue;
+        double value = std::max(constraint.rise[c][c], constraint.fall[c][c]);
+        if (constraint.setup) {
+          setup = value;
+          haveSetup = true;
+        } else {
+          hold = value;
+          haveHold = true;
+        }
+      }
+      if (!haveSetup || !haveHold) throw std::runtime_error(card.name + ": a clock edge lacks setup or hold");
+      out << "        $setuphold(" << (clockEdge == Edge::Rise ? "posedge " : "negedge ") << flop.clock << ", "
+          << flop.data << ", " << delay(setup) << ", " << delay(hold) << ");\n";
+    }
+    out << "    endspecify\n";
+  } else if (!typical.arcs.empty()) {
     const std::size_t i = card.stated.slewIndex;
     const std::size_t j = card.stated.loadIndex;
     out << "\n    specify\n";

@@ -123,7 +123,8 @@ int main(int argc, char** argv) {
     // DECKS
     std::map<std::string, double> areas;
     std::vector<Job> jobs;
-    std::map<std::string, Plan> plans;
+    std::map<std::string, Plan> plans;                    // by job label
+    std::map<std::string, std::vector<std::string>> decks;  // job labels of each cell at a corner
     for (const auto& card : cards) {
       fs::path lef = fs::path(options.lef) / (card.name + ".lef");
       areas[card.name] = lefArea(readText(lef, "the LEF"), card.name);
@@ -131,15 +132,23 @@ int main(int argc, char** argv) {
       fs::path netlist = fs::absolute(fs::path(options.netlists) / (card.name + ".spice"));
       std::vector<std::string> ports = subcktPorts(readText(netlist, "the netlist"), card.name);
       for (const auto& corner : corners) {
-        Plan plan = makePlan(card, corner);
-        Job job;
-        job.label = card.name + " at " + corner.name;
-        job.folder = (out / "char" / corner.name / card.name).string();
-        fs::create_directories(job.folder);
-        writeText(fs::path(job.folder) / "deck.sp",
-                  deckText(plan, netlist.string(), ports, fs::absolute(options.models).string()));
-        plans.emplace(job.label, plan);
-        jobs.push_back(job);
+        std::vector<Plan> cornerPlans =
+            card.kind == CellKind::Flop ? makeFlopPlans(card, corner) : std::vector<Plan>{makePlan(card, corner)};
+        for (const auto& plan : cornerPlans) {
+          Job job;
+          job.label = card.name + " at " + corner.name;
+          job.folder = (out / "char" / corner.name / card.name).string();
+          if (card.kind == CellKind::Flop) {
+            job.label += ", clock " + edgeName(plan.clockEdge);
+            job.folder += "/" + edgeName(plan.clockEdge);
+          }
+          fs::create_directories(job.folder);
+          writeText(fs::path(job.folder) / "deck.sp",
+                    deckText(plan, netlist.string(), ports, fs::absolute(options.models).string()));
+          plans.emplace(job.label, plan);
+          decks[card.name + " at " + corner.name].push_back(job.label);
+          jobs.push_back(job);
+        }
       }
     }
 
@@ -148,8 +157,9 @@ int main(int argc, char** argv) {
     for (const auto& card : cards) logicCells += card.hasLogic();
     std::cout << "emchar: " << jobs.size() << " decks for " << logicCells << " cells at " << corners.size()
               << " corners, " << std::min<std::size_t>(options.jobs, jobs.size()) << " at once" << std::endl;
-    std::map<std::string, CellModel> models;
-    std::map<std::string, int> cornersDone;
+    std::map<std::string, Measures> measured;  // by job label
+    std::map<std::string, CellModel> models;   // by cell and corner
+    std::map<std::string, std::size_t> cornersDone;
     std::size_t cellsDone = 0;
     std::string failure;
     runJobs(jobs, options.simulator, options.jobs, [&](const Job& job, int finished) {
@@ -158,9 +168,21 @@ int main(int argc, char** argv) {
         if (job.status != 0)
           throw std::runtime_error(job.label + ": ngspice exited with status " + std::to_string(job.status) +
                                    " (see " + job.folder + "/run.log)");
-        Measures measures = readMeasures(plan, readText(fs::path(job.folder) / "run.log", "the log"));
-        models.emplace(job.label, buildModel(plan, measures, areas.at(plan.card.name)));
-        if (++cornersDone[plan.card.name] == static_cast<int>(corners.size())) ++cellsDone;
+        measured[job.label] = readMeasures(plan, readText(fs::path(job.folder) / "run.log", "the log"));
+
+        // A cell at a corner is built once all its decks are in.
+        const std::string key = plan.card.name + " at " + plan.corner.name;
+        bool complete = true;
+        for (const auto& label : decks.at(key)) complete = complete && measured.count(label);
+        if (complete) {
+          const auto& labels = decks.at(key);
+          if (plan.card.kind == CellKind::Flop)
+            models.emplace(key, buildFlopModel(plans.at(labels[0]), measured.at(labels[0]), plans.at(labels[1]),
+                                               measured.at(labels[1]), areas.at(plan.card.name)));
+          else
+            models.emplace(key, buildModel(plan, measured.at(job.label), areas.at(plan.card.name)));
+          if (++cornersDone[plan.card.name] == corners.size()) ++cellsDone;
+        }
         std::cout << "emchar: " << job.label << " done, " << finished << " of " << jobs.size() << " decks, "
                   << cellsDone << " of " << logicCells << " cells" << std::endl;
         return true;

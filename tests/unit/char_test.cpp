@@ -245,7 +245,7 @@ BOOST_AUTO_TEST_CASE(inverter_has_one_falling_arc_and_two_states) {
   BOOST_CHECK_EQUAL(plan.expectedKeys().size(), 2u * 2u + 49u * 2u * 5u + 1u);
   Windows windows = plan.windows(3, 3);
   BOOST_CHECK_CLOSE(windows.ramp, 0.1e-9 / 0.6, 1e-9);
-  BOOST_CHECK_CLOSE(windows.riseEnd - windows.riseStart, windows.ramp + 2e-9, 1e-9);
+  BOOST_CHECK_CLOSE(windows.riseEnd - windows.riseStart, windows.ramp + 1.6e-9, 1e-9);
 }
 
 BOOST_AUTO_TEST_CASE(side_states_are_those_that_sensitise) {
@@ -518,6 +518,210 @@ BOOST_AUTO_TEST_CASE(area_comes_from_the_lef_size) {
   BOOST_CHECK_CLOSE(lefArea(lef, "em_inv_1"), 3.2844, 1e-9);
   BOOST_CHECK(has(messageOf([&] { lefArea(lef, "em_buf_4"); }), "no SIZE"));
   BOOST_CHECK(has(messageOf([&] { lefArea("MACRO em_inv_1\n SIZE 1.38 2.38 ;\n", "em_inv_1"); }), "garbled SIZE"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+// FLOPS
+namespace {
+
+std::string flopCard(const std::string& flopTable = "") {
+  std::string flop = flopTable.empty() ? "[flop]\nclock = \"CLK\"\ndata = \"D\"\noutput = \"Q\"\nedges = [\"rise\", \"fall\"]\n"
+                                         "constraint_slew_ns = [0.025, 0.1, 0.6]\n"
+                                       : flopTable;
+  return "name = \"em_detff_1\"\nkind = \"flop\"\nsummary = \"Dual-edge flip-flop\"\n"
+         "[[pin]]\nname = \"CLK\"\ndirection = \"input\"\n[[pin]]\nname = \"D\"\ndirection = \"input\"\n"
+         "[[pin]]\nname = \"Q\"\ndirection = \"output\"\n" +
+         flop + supplies + grid;
+}
+
+Measures cleanFlopMeasures(const Plan& plan) {
+  Measures measures;
+  const double vdd = plan.corner.vdd;
+  for (const auto& key : plan.expectedKeys()) {
+    std::istringstream words(key);
+    std::vector<std::string> parts;
+    std::string word;
+    while (words >> word) parts.push_back(word);
+    double value = 0;
+    if (parts[0] == "l" && parts[2] == "i") value = -1e-9;
+    if (parts[0] == "l" && parts[2] == "o") value = plan.leakage.at(std::stoul(parts[1])).outputs.at("Q") ? vdd : 0;
+    if (parts[0] == "k") {
+      const std::string& event = parts[3];
+      char measure = parts[4][0];
+      if (measure == 'd') value = 0.05e-9;
+      if (measure == 's') value = 0.03e-9;
+      if (measure == 'v') value = (event == "r" || event == "n" || event == "w") ? vdd : 0;
+    }
+    if (parts[0] == "x") value = 0.05e-9;
+    if (parts[0] == "s") value = 0.02e-9;
+    if (parts[0] == "h") value = -0.01e-9;
+    if (parts[0] == "end") value = 1;
+    measures[key] = value;
+  }
+  return measures;
+}
+
+struct FlopCase {
+  CellCard card = parseCard(flopCard(), "em_detff_1.toml");
+  std::vector<Plan> plans = makeFlopPlans(card, typical());
+  Measures rise = cleanFlopMeasures(plans[0]);
+  Measures fall = cleanFlopMeasures(plans[1]);
+  CellModel build() const { return buildFlopModel(plans[0], rise, plans[1], fall, 8.28); }
+};
+
+}  // namespace
+
+BOOST_AUTO_TEST_SUITE(flop)
+
+BOOST_AUTO_TEST_CASE(flop_card_reads) {
+  CellCard card = parseCard(flopCard(), "card");
+  BOOST_CHECK(card.kind == CellKind::Flop);
+  BOOST_CHECK_EQUAL(card.flop.clock, "CLK");
+  BOOST_CHECK_EQUAL(card.stated.constraintIndex, 1u);
+  BOOST_CHECK(!card.pin("Q").function);
+}
+
+BOOST_AUTO_TEST_CASE(broken_flop_cards_fail) {
+  std::string table = "[flop]\nclock = \"CLK\"\ndata = \"D\"\noutput = \"Q\"\nedges = [\"rise\", \"fall\"]\n"
+                      "constraint_slew_ns = [0.025, 0.1, 0.6]\n";
+  auto changed = [&](const std::string& from, const std::string& to) {
+    std::string text = table;
+    text.replace(text.find(from), from.size(), to);
+    return flopCard(text);
+  };
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed("[\"rise\", \"fall\"]", "[\"rise\"]"), "card"); }), "only dual-edge"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed("[0.025, 0.1, 0.6]", "[0.1, 0.6]"), "card"); }), "not 3"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed("[0.025, 0.1, 0.6]", "[0.025, 0.2, 0.6]"), "card"); }),
+                  "not a grid value"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed("data = \"D\"", "data = \"Q\""), "card"); }), "clock and its data"));
+  std::string withFunction = flopCard();
+  const std::string output = "name = \"Q\"\ndirection = \"output\"\n";
+  withFunction.replace(withFunction.find(output), output.size(), output + "function = \"D\"\n");
+  BOOST_CHECK(has(messageOf([&] { parseCard(withFunction, "card"); }), "takes its state from [flop]"));
+  std::string noTable = flopCard();
+  noTable.erase(noTable.find("[flop]"), table.size());
+  BOOST_CHECK(has(messageOf([&] { parseCard(noTable, "card"); }), "needs a flop table"));
+}
+
+BOOST_AUTO_TEST_CASE(two_decks_split_by_clock_edge) {
+  FlopCase flop;
+  BOOST_REQUIRE_EQUAL(flop.plans.size(), 2u);
+  BOOST_CHECK(flop.plans[0].clockEdge == Edge::Rise);
+  BOOST_CHECK_EQUAL(flop.plans[0].leakage.size(), 4u);
+  BOOST_CHECK(flop.plans[1].leakage.empty());
+  BOOST_CHECK_EQUAL(flop.plans[0].expectedKeys().size(), 4u * 2u + 49u * 19u + 9u * 6u + 1u);
+  BOOST_CHECK_EQUAL(flop.plans[1].expectedKeys().size(), 49u * 19u + 9u * 6u + 1u);
+  BOOST_CHECK(has(flop.plans[1].describe("h 2 0 r"), "hold of data rise at the clock fall, clock slew 0.6 ns"));
+  BOOST_CHECK(has(messageOf([&] { makePlan(flop.card, typical()); }), "makeFlopPlans"));
+
+  FlopTimes times = flopTimes(0.1e-9, 0.2e-9, 2e-9, 1e-9);
+  BOOST_CHECK_CLOSE(times.measuredFirst, 0.1e-9 + (0.1 + 2 + 0.2 + 1) * 1e-9, 1e-9);
+  BOOST_CHECK_CLOSE(times.end - times.measuredSecond, 2.1e-9, 1e-9);
+}
+
+BOOST_AUTO_TEST_CASE(flop_decks_measure_their_own_edge) {
+  FlopCase flop;
+  std::vector<std::string> ports = {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"};
+  std::string rise = deckText(flop.plans[0], "/abs/em_detff_1.spice", ports, "/pdk/sky130.lib.spice");
+  std::string fall = deckText(flop.plans[1], "/abs/em_detff_1.spice", ports, "/pdk/sky130.lib.spice");
+  BOOST_CHECK(has(rise, "clock rise\n"));
+  BOOST_CHECK(has(rise, "meas tran r_d trig v(clk) val=0.9 td=$&t_m1 rise=1 targ v(q) val=0.9 td=$&t_m1 rise=1"));
+  BOOST_CHECK(has(fall, "meas tran r_d trig v(clk) val=0.9 td=$&t_m1 fall=1 targ v(q) val=0.9 td=$&t_m1 rise=1"));
+  BOOST_CHECK(has(rise, "meas tran leak avg supply"));
+  BOOST_CHECK(!has(fall, "meas tran leak avg supply"));
+  BOOST_CHECK(has(rise, "while (hi1 - lo1 gt 1e-12) or (hi2 - lo2 gt 1e-12)"));
+  BOOST_CHECK(has(rise, "let tq1 = t_m1mid + 1.1 * ref1"));
+  BOOST_CHECK(has(rise, "echo \"emchar h 2 2 r $&hi2\""));
+  BOOST_CHECK(has(rise, "if tries gt 8"));
+}
+
+BOOST_AUTO_TEST_CASE(a_search_that_gives_up_stops_the_run) {
+  FlopCase flop;
+  std::string log = logOf(flop.rise) + "emchar error setup search at clock slew 0.1 ns: no passing offset\n";
+  BOOST_CHECK(has(messageOf([&] { readMeasures(flop.plans[0], log); }), "the deck reported: setup search"));
+}
+
+BOOST_AUTO_TEST_CASE(flop_model_by_hand) {
+  FlopCase flop;
+  const std::size_t i = 3, j = 3;
+  flop.rise["k 3 3 r q"] = -20e-15;  // 36 fJ while Q rises at the rising edge
+  flop.rise["k 3 3 r d"] = 0.08e-9;
+  flop.fall["k 3 3 f d"] = 0.07e-9;
+  flop.rise["s 1 1 r"] = 0.03e-9;
+  flop.fall["s 1 1 f"] = 0.045e-9;
+  flop.rise["k 3 3 r c"] = -3.6e-15;  // 2 fF of clock
+  CellModel model = flop.build();
+  BOOST_REQUIRE_EQUAL(model.arcs.size(), 2u);
+  BOOST_CHECK(*model.arcs[0].clockEdge == Edge::Rise);
+  BOOST_CHECK_CLOSE(model.arcs[0].cellRise[i][j], 0.08, 1e-6);
+  FlopTimes times = flopTimes(0.1e-9 / 0.6, 0.1e-9 / 0.6, holdFor(0.01), quietNs * 1e-9);
+  double window = times.returnEdge - times.measuredFirst;
+  BOOST_CHECK_CLOSE(model.arcs[0].risePower[i][j], (36e-15 - 1.8e-9 * window - 0.01e-12 * 3.24) * 1e12, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("CLK").rise, 0.002, 1e-6);
+  BOOST_REQUIRE_EQUAL(model.constraints.size(), 4u);
+  BOOST_CHECK(model.constraints[0].setup && model.constraints[0].clockEdge == Edge::Rise);
+  BOOST_CHECK_CLOSE(model.constraints[0].rise[1][1], 0.03, 1e-6);
+  BOOST_CHECK_CLOSE(model.constraints[1].fall[1][1], -0.01, 1e-6);
+  BOOST_CHECK_CLOSE(model.meanLeakage(), 1.8, 1e-6);
+
+  // D to Q: the fall edge storing 0 takes 45 + 70 ps, beyond the rise edge's 30 + 80 ps.
+  BOOST_CHECK_CLOSE(model.figures.delayNs, 0.115, 1e-6);
+  BOOST_CHECK_EQUAL(model.figures.arcEdge, "fall clock, D falling");
+  BOOST_CHECK_CLOSE(model.figures.setupNs, 0.045, 1e-6);
+
+  // One period: the rising edge's energy, the load's CV2 and 1.8 nW of leakage, the rest zero.
+  double cycle = model.arcs[0].risePower[i][j] * 1e-12 + 0.01e-12 * 3.24 + 1.8e-9 * 10e-9;
+  cycle += (-1.8e-9 * (times.measuredFirst - times.dataRise)) + (-1.8e-9 * (times.measuredSecond - times.dataFall)) +
+           model.arcs[1].fallPower[i][j] * 1e-12;
+  BOOST_CHECK_CLOSE(model.figures.cycleEnergyFj, cycle * 1e15, 1e-6);
+}
+
+BOOST_AUTO_TEST_CASE(slower_edge_sets_d_to_q_in_either_order) {
+  for (int order = 0; order < 2; ++order) {
+    FlopCase flop;
+    Measures& slow = order ? flop.fall : flop.rise;
+    slow["s 1 1 r"] = 0.06e-9;
+    CellModel model = flop.build();
+    BOOST_CHECK_CLOSE(model.figures.delayNs, 0.11, 1e-6);
+    BOOST_CHECK_EQUAL(model.figures.arcEdge, std::string(order ? "fall" : "rise") + " clock, D rising");
+  }
+}
+
+BOOST_AUTO_TEST_CASE(flop_limits_hold) {
+  FlopCase flop;
+  flop.rise["k 2 4 u v"] = 1.8 * 0.0199;  // Q must not move while D rises
+  BOOST_CHECK_NO_THROW(flop.build());
+  flop.rise["k 2 4 u v"] = 1.8 * 0.0201;
+  BOOST_CHECK(has(messageOf([&] { flop.build(); }), "settled output at the data rise"));
+  FlopCase leaky;
+  leaky.rise["l 3 o Q"] = 1.8 * (1 - 0.101);
+  BOOST_CHECK(has(messageOf([&] { leaky.build(); }), "not within 10% of vdd"));
+  FlopCase unreferenced;
+  unreferenced.fall["x 0 2 f"] = 0;
+  BOOST_CHECK(has(messageOf([&] { unreferenced.build(); }), "reference clock-to-Q of data fall"));
+  BOOST_CHECK(has(messageOf([&] { buildFlopModel(flop.plans[1], flop.fall, flop.plans[0], flop.rise, 8.28); }),
+                  "rising and its falling clock"));
+}
+
+BOOST_AUTO_TEST_CASE(flop_views) {
+  FlopCase flop;
+  CellModel model = flop.build();
+  std::string liberty = libertyText("emcasc__tt", typical(), {model}, "emchar");
+  BOOST_CHECK(has(liberty, "statetable (\"CLK D\", \"IQ\")"));
+  BOOST_CHECK(has(liberty, "state_function : \"IQ\";"));
+  BOOST_CHECK(has(liberty, "clock : true;"));
+  for (const char* type : {"setup_rising", "hold_rising", "setup_falling", "hold_falling", "rising_edge", "falling_edge"})
+    BOOST_CHECK_MESSAGE(has(liberty, std::string("timing_type : ") + type + ";"), type);
+  BOOST_CHECK(has(liberty, "lu_table_template (\"emcasc_constraint_3x3\")"));
+  std::string verilog = verilogText(model, "emchar", "lib/emcasc__tt.lib");
+  BOOST_CHECK(has(verilog, "always @(posedge CLK or negedge CLK) state <= D;"));
+  BOOST_CHECK(has(verilog, "(negedge CLK => (Q +: D)) = (0.0500, 0.0500);"));
+  BOOST_CHECK(has(verilog, "$setuphold(posedge CLK, D, 0.0200, -0.0100);"));
+  std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
+  BOOST_CHECK(has(sheet, "build/char/tt/em_detff_1/rise/deck.sp and build/char/tt/em_detff_1/fall/deck.sp"));
+  BOOST_CHECK(has(sheet, "## Setup and hold"));
+  BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
 }
 
 BOOST_AUTO_TEST_SUITE_END()
