@@ -193,46 +193,46 @@ library ("emcasc__tt") {
         cell_rise ("emcasc_delay_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("0.0218124, 0.0277023, 0.042136, 0.0959284, 0.186988, 0.398942, 0.852877", \
-                  "0.0272911, 0.0329403, 0.0472399, 0.101314, 0.192611, 0.404722, 0.858736", \
-                  "0.0366066, 0.0429372, 0.0568194, 0.110678, 0.202116, 0.414395, 0.868513", \
-                  "0.0493545, 0.0583921, 0.0765177, 0.130275, 0.221532, 0.433888, 0.888121", \
-                  "0.0759783, 0.0893936, 0.117466, 0.190569, 0.281748, 0.493316, 0.947346", \
-                  "0.125226, 0.143118, 0.182003, 0.291736, 0.419128, 0.635503, 1.08744", \
-                  "0.234234, 0.258651, 0.311389, 0.465211, 0.65923, 0.978231, 1.45557");
+          values ("0.0218126, 0.0277025, 0.0421361, 0.0959284, 0.186988, 0.398942, 0.852877", \
+                  "0.027291, 0.0329403, 0.0472399, 0.101314, 0.192611, 0.404722, 0.858736", \
+                  "0.0366067, 0.0429371, 0.0568194, 0.110678, 0.202116, 0.414394, 0.868513", \
+                  "0.049355, 0.0583919, 0.0765177, 0.130275, 0.221532, 0.433888, 0.888121", \
+                  "0.0759785, 0.0893935, 0.117466, 0.190569, 0.281748, 0.493316, 0.947346", \
+                  "0.125225, 0.143117, 0.182003, 0.291736, 0.419128, 0.635503, 1.08744", \
+                  "0.234235, 0.258651, 0.311389, 0.46521, 0.65923, 0.978231, 1.45557");
         }
         rise_transition ("emcasc_delay_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("0.0188177, 0.026797, 0.0473118, 0.127132, 0.263974, 0.583274, 1.26749", \
-                  "0.0192756, 0.0268099, 0.047309, 0.127128, 0.263975, 0.583273, 1.26749", \
-                  "0.0247179, 0.0305524, 0.048229, 0.127131, 0.263973, 0.583274, 1.26749", \
-                  "0.0357182, 0.0428862, 0.0573834, 0.127734, 0.263973, 0.583274, 1.26749", \
-                  "0.0553494, 0.0668073, 0.0898021, 0.151505, 0.269269, 0.583275, 1.26749", \
-                  "0.0874537, 0.103082, 0.137398, 0.228461, 0.333332, 0.600998, 1.26749", \
-                  "0.158145, 0.177618, 0.222102, 0.357767, 0.520251, 0.777376, 1.33285");
+          values ("0.0188168, 0.0267975, 0.0473119, 0.127131, 0.263974, 0.583274, 1.26749", \
+                  "0.0192753, 0.0268097, 0.0473085, 0.127128, 0.263974, 0.583274, 1.26749", \
+                  "0.0247179, 0.0305524, 0.0482291, 0.127132, 0.263974, 0.583274, 1.26749", \
+                  "0.0357178, 0.0428837, 0.0573843, 0.127734, 0.263973, 0.583274, 1.26749", \
+                  "0.0553452, 0.0668075, 0.089802, 0.151506, 0.26927, 0.583274, 1.26749", \
+                  "0.0874545, 0.103083, 0.137401, 0.228462, 0.333333, 0.600998, 1.26749", \
+                  "0.158147, 0.177615, 0.222105, 0.357768, 0.520253, 0.777377, 1.33285");
         }
         cell_fall ("emcasc_delay_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("0.0132913, 0.0160875, 0.0228769, 0.0484717, 0.0920186, 0.193498, 0.410895", \
-                  "0.0173559, 0.0206751, 0.027571, 0.0532991, 0.0969034, 0.198415, 0.415826", \
-                  "0.020537, 0.025321, 0.0348265, 0.0614101, 0.105062, 0.206608, 0.424038", \
-                  "0.0224744, 0.0291979, 0.0428074, 0.0775179, 0.12148, 0.223036, 0.440475", \
-                  "0.0191688, 0.029376, 0.0503266, 0.105309, 0.16752, 0.272624, 0.489934", \
-                  "-0.00236673, 0.0127777, 0.04397, 0.126735, 0.222639, 0.376017, 0.606077", \
-                  "-0.0785814, -0.0561681, -0.00941374, 0.116099, 0.262959, 0.502595, 0.853918");
+          values ("0.0132912, 0.0160875, 0.0228769, 0.0484717, 0.0920186, 0.193498, 0.410895", \
+                  "0.0173559, 0.020675, 0.027571, 0.0532991, 0.0969034, 0.198415, 0.415826", \
+                  "0.0205372, 0.0253208, 0.0348267, 0.0614101, 0.105062, 0.206608, 0.424038", \
+                  "0.0224742, 0.0291984, 0.0428076, 0.0775184, 0.12148, 0.223036, 0.440475", \
+                  "0.0191681, 0.0293757, 0.0503273, 0.105309, 0.16752, 0.272624, 0.489934", \
+                  "-0.00236718, 0.0127788, 0.0439702, 0.126736, 0.22264, 0.376017, 0.606077", \
+                  "-0.0785819, -0.0561679, -0.00941334, 0.1161, 0.262958, 0.502595, 0.853918");
         }
         fall_transition ("emcasc_delay_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("0.00825977, 0.0116496, 0.0204203, 0.0547032, 0.113544, 0.250869, 0.545149", \
-                  "0.0106006, 0.0131967, 0.0208567, 0.0547, 0.113544, 0.250867, 0.54515", \
-                  "0.0155201, 0.0187821, 0.0255596, 0.0552782, 0.113543, 0.250869, 0.54515", \
-                  "0.0229084, 0.0273976, 0.0366583, 0.0632696, 0.114966, 0.250866, 0.54515", \
-                  "0.0401898, 0.0468708, 0.0606587, 0.097868, 0.142948, 0.257795, 0.545151", \
-                  "0.0730626, 0.0828317, 0.102809, 0.156702, 0.221375, 0.329987, 0.568641", \
-                  "0.144892, 0.159381, 0.189455, 0.269158, 0.363991, 0.524437, 0.769467");
+          values ("0.00826005, 0.0116493, 0.0204204, 0.054703, 0.113544, 0.250868, 0.545149", \
+                  "0.0105996, 0.0131956, 0.0208558, 0.0546995, 0.113544, 0.250867, 0.54515", \
+                  "0.0155224, 0.0187838, 0.0255599, 0.0552784, 0.113543, 0.250869, 0.545149", \
+                  "0.0229089, 0.0273956, 0.0366555, 0.0632695, 0.114965, 0.250867, 0.54515", \
+                  "0.0401907, 0.0468716, 0.060659, 0.0978701, 0.142947, 0.257795, 0.545151", \
+                  "0.0730649, 0.0828324, 0.10281, 0.156703, 0.221374, 0.329986, 0.568641", \
+                  "0.144894, 0.159379, 0.189457, 0.269158, 0.363991, 0.524438, 0.769468");
         }
       }
       internal_power () {
@@ -240,24 +240,24 @@ library ("emcasc__tt") {
         rise_power ("emcasc_energy_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("0.0055722, 0.00569768, 0.00586891, 0.00604169, 0.0060991, 0.00612879, 0.00614153", \
-                  "0.00541396, 0.00549482, 0.0056528, 0.00590975, 0.00602764, 0.00609675, 0.00612893", \
-                  "0.0054268, 0.00545543, 0.00554003, 0.00577313, 0.0059335, 0.00604635, 0.00610553", \
-                  "0.00564557, 0.00562123, 0.00560418, 0.00568961, 0.00583054, 0.00597417, 0.00606593", \
-                  "0.00662388, 0.00651455, 0.00633122, 0.00604079, 0.0059344, 0.00595202, 0.00602453", \
-                  "0.00935812, 0.00910754, 0.00867563, 0.00782296, 0.00716722, 0.0066056, 0.00631073", \
-                  "0.0171313, 0.0166419, 0.0157217, 0.0138398, 0.0122011, 0.010265, 0.00856972");
+          values ("0.0055722, 0.00569768, 0.00586891, 0.00604169, 0.00609911, 0.00612844, 0.00613796", \
+                  "0.00541396, 0.00549482, 0.0056528, 0.00590975, 0.00602765, 0.0060964, 0.00612536", \
+                  "0.0054268, 0.00545543, 0.00554003, 0.00577331, 0.00593351, 0.00604618, 0.00610196", \
+                  "0.00564557, 0.00562123, 0.00560418, 0.00568961, 0.00583055, 0.00597382, 0.00606236", \
+                  "0.00662387, 0.00651455, 0.00633122, 0.00604079, 0.0059344, 0.00595168, 0.00602096", \
+                  "0.00935812, 0.00910752, 0.00867563, 0.00782297, 0.00716722, 0.00660543, 0.00630715", \
+                  "0.0171313, 0.0166419, 0.0157217, 0.0138398, 0.0122009, 0.010265, 0.00856794");
         }
         fall_power ("emcasc_energy_7x7") {
           index_1 ("0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5");
           index_2 ("0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11");
-          values ("-0.000585968, -0.000501196, -0.000406102, -0.0003283, -0.000305534, -0.000294302, -0.000288663", \
-                  "-0.00077737, -0.000679853, -0.000540523, -0.000389447, -0.000336954, -0.000309656, -0.000296806", \
-                  "-0.000898113, -0.00081784, -0.0006752, -0.000467763, -0.000380068, -0.000330641, -0.000306908", \
-                  "-0.00086996, -0.000849286, -0.000765683, -0.00055914, -0.000438524, -0.000360975, -0.000321759", \
-                  "-0.000120666, -0.000267815, -0.000449886, -0.000522577, -0.000457295, -0.000380284, -0.00033234", \
-                  "0.00250671, 0.00213953, 0.00148357, 0.000456688, 5.73358e-05, -0.000124438, -0.000198601", \
-                  "0.010238, 0.00960923, 0.00833585, 0.00545438, 0.00330728, 0.00173782, 0.000866823");
+          values ("-0.00058594, -0.000501182, -0.000406109, -0.000328321, -0.000305554, -0.000294322, -0.000288739", \
+                  "-0.000777372, -0.000679866, -0.000540522, -0.000389444, -0.000336951, -0.000309654, -0.000296826", \
+                  "-0.000898112, -0.000817846, -0.0006752, -0.000467758, -0.000380065, -0.000330639, -0.000306909", \
+                  "-0.000869971, -0.000849288, -0.000765669, -0.000559143, -0.00043852, -0.000360976, -0.000321766", \
+                  "-0.000120671, -0.000267821, -0.000449892, -0.000522569, -0.000457292, -0.000380284, -0.00033234", \
+                  "0.0025067, 0.00213952, 0.00148357, 0.000456683, 5.73386e-05, -0.000124436, -0.000198604", \
+                  "0.010238, 0.00960923, 0.00833586, 0.00545439, 0.00330727, 0.00173783, 0.000866819");
         }
       }
     }
