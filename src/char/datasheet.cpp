@@ -70,10 +70,19 @@ void grid(std::ostringstream& out, const std::string& title, const CellModel& mo
 void constraints(std::ostringstream& out, const std::vector<CellModel>& corners) {
   const CellCard& card = corners.front().card;
   const auto& slews = card.flop.constraintSlewNs;
-  out << "\n## Setup and hold\n\nEach limit is the least time, to 1 ps, from the data's 50% point to the clock's (setup) "
-         "or from the clock's to the data's (hold) at which the clock-to-Q grows by no more than "
+  out << "\n## Setup, hold and pulse width\n\nEach limit is the least time, to 1 ps, from the data's 50% point to the "
+         "clock's (setup) or from the clock's to the data's (hold) at which the cell stores the bit and holds it: "
+         "where Q switches it does so with no more than "
       << general(pushOut * 100)
-      << "% and the output settles. Rows are the clock's slew and columns the data's, both 20% to 80%.\n";
+      << "% growth of the clock-to-Q, where Q already held the bit it stays at its rail, and in both Q stays within "
+         "10% of its rail against the test current. Each entry is the larger of the two values Q held before the "
+         "edge. Rows are the clock's slew and columns the data's, both 20% to 80%.\n";
+  out << "\nThe least clock pulses, 50% to 50% at " << general(slews.front())
+      << " ns of clock slew, open and close a latch that then holds its bit under the test current, for either "
+         "bit:\n\n| Corner | High (ps) | Low (ps) |\n|---|---:|---:|\n";
+  for (const auto& model : corners)
+    out << "| " << model.corner.name << " | " << fixed(model.minPulseHighNs * 1000, 1) << " | "
+        << fixed(model.minPulseLowNs * 1000, 1) << " |\n";
   for (const auto& model : corners)
     for (const auto& constraint : model.constraints)
       for (bool dataRises : {true, false}) {

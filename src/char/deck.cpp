@@ -97,7 +97,7 @@ std::string deckHeader(const Plan& plan, const std::string& netlistPath, const s
   for (const auto& input : card.inputs()) {
     if (card.kind == CellKind::Flop) {
       deck << source(input) << " " << lower(input) << " 0 pwl(";
-      for (int point = 0; point < 11; ++point) deck << (point ? " " : "") << point << "e-09 0";
+      for (std::size_t point = 0; point < flopPwlPoints; ++point) deck << (point ? " " : "") << point << "e-09 0";
       deck << ")\n";
     } else {
       deck << source(input) << " " << lower(input) << " 0 pulse(0 0 0 1e-12 1e-12 1e-09 2e-09)\n";
@@ -105,6 +105,12 @@ std::string deckHeader(const Plan& plan, const std::string& netlistPath, const s
   }
   double statedLoad = card.isTimed() ? card.stated.loadPf * 1e-12 : 1e-15;
   for (const auto& output : card.outputs()) deck << "c" << lower(output) << " " << lower(output) << " 0 " << number(statedLoad) << "\n";
+  if (card.kind == CellKind::Flop) {
+    // The searches' test current on the output, off until they turn it on.
+    deck << "i" << lower(card.flop.output) << " " << lower(card.flop.output) << " 0 pwl(";
+    for (std::size_t point = 0; point < flopPwlPoints; ++point) deck << (point ? " " : "") << point << "e-09 0";
+    deck << ")\n";
+  }
   deck << "xdut";
   for (const auto& port : ports) deck << " " << lower(port);
   deck << " " << card.name << "\n\n";

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <sstream>
@@ -144,6 +145,11 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
       }
     model.arcs.push_back(arc);
 
+    // PULSE WIDTH: the rising edge closes a low pulse, the falling edge a high one
+    double pulse = std::max(reader.get("w 1"), reader.get("w 0")) * 1e9;
+    if (!(pulse > 0)) throw std::runtime_error(reader.where() + "the least clock pulse is not positive");
+    (risingClock ? model.minPulseLowNs : model.minPulseHighNs) = pulse;
+
     // SETUP AND HOLD
     const std::size_t count = flop.constraintSlewNs.size();
     for (bool setup : {true, false}) {
@@ -158,8 +164,13 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
             if (!(reader.get(constraintKey("x", ci, di, edge)) > 0))
               throw std::runtime_error(reader.where() + plan->describe(constraintKey("x", ci, di, edge)) +
                                        " is not positive");
-          constraint.rise[ci][di] = reader.get(constraintKey(setup ? "s" : "h", ci, di, "r")) * 1e9;
-          constraint.fall[ci][di] = reader.get(constraintKey(setup ? "s" : "h", ci, di, "f")) * 1e9;
+          // The limit holds for either value that Q had before the edge.
+          const char* switching = setup ? "s" : "h";
+          const char* holding = setup ? "a" : "b";
+          constraint.rise[ci][di] = std::max(reader.get(constraintKey(switching, ci, di, "r")),
+                                             reader.get(constraintKey(holding, ci, di, "r"))) * 1e9;
+          constraint.fall[ci][di] = std::max(reader.get(constraintKey(switching, ci, di, "f")),
+                                             reader.get(constraintKey(holding, ci, di, "f"))) * 1e9;
         }
       model.constraints.push_back(constraint);
     }

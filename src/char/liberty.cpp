@@ -105,6 +105,12 @@ void flopCell(std::ostringstream& out, const CellModel& model) {
   out << "      fall_capacitance : " << number(clock.fall) << ";\n";
   out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
   out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  out << "      timing () {\n";
+  out << "        related_pin : \"" << flop.clock << "\";\n";
+  out << "        timing_type : min_pulse_width;\n";
+  scalar(out, "        ", "rise_constraint", model.minPulseHighNs);
+  scalar(out, "        ", "fall_constraint", model.minPulseLowNs);
+  out << "      }\n";
   out << "      internal_power () {\n";
   for (const auto& [group, values] : {std::make_pair("rise_power", &model.clockRisePower),
                                       std::make_pair("fall_power", &model.clockFallPower)}) {

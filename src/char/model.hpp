@@ -71,6 +71,7 @@ struct CellModel {
   std::vector<Constraint> constraints;
   std::vector<double> clockRisePower, clockFallPower;  // pJ by clock slew, the output holding
   double dataRisePower = 0, dataFallPower = 0;         // pJ at the stated slew, the clock holding
+  double minPulseHighNs = 0, minPulseLowNs = 0;        // at the fastest constraint slew
 
   double meanLeakage() const;
   const LeakagePower& worstLeakage() const;

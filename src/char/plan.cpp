@@ -158,7 +158,8 @@ std::vector<std::string> Plan::expectedKeys() const {
   std::vector<std::string> keys;
   if (card.kind == CellKind::Flop) {
     // "k I J EVENT MEASURE": r and f the measured edges storing 1 and 0, n the return edge,
-    // u and w the data rising and falling; "x|s|h CI DI EDGE": references, setups, holds.
+    // u and w the data rising and falling; "x|s|h|a|b CI DI EDGE": references, setups and
+    // holds where Q switches, and setups and holds where Q already holds the bit.
     for (std::size_t state = 0; state < leakage.size(); ++state) {
       keys.push_back("l " + std::to_string(state) + " i");
       keys.push_back("l " + std::to_string(state) + " o " + card.flop.output);
@@ -173,9 +174,11 @@ std::vector<std::string> Plan::expectedKeys() const {
       }
     for (std::size_t ci = 0; ci < card.flop.constraintSlewNs.size(); ++ci)
       for (std::size_t di = 0; di < card.flop.constraintSlewNs.size(); ++di)
-        for (const char* kind : {"x", "s", "h"})
+        for (const char* kind : {"x", "s", "h", "a", "b"})
           for (const char* edge : {"r", "f"})
             keys.push_back(std::string(kind) + " " + std::to_string(ci) + " " + std::to_string(di) + " " + edge);
+    keys.push_back("w 1");  // least pulse that stores 1, and 0
+    keys.push_back("w 0");
     keys.push_back("end");
     return keys;
   }
@@ -199,6 +202,8 @@ std::string Plan::describe(const std::string& key) const {
   std::ostringstream text;
   try {
     if (words.size() == 1 && words[0] == "end") return "the deck's last line";
+    if (words.size() == 2 && words[0] == "w")
+      return std::string("least ") + (clockEdge == Edge::Rise ? "low" : "high") + " clock pulse storing " + words[1];
     if (words.size() >= 3 && words[0] == "l") {
       text << "leakage state " << words[1];
       if (words[2] == "i") text << ", supply current";
@@ -217,9 +222,12 @@ std::string Plan::describe(const std::string& key) const {
            << card.grid.loadPf.at(std::stoul(words[2])) << " pF";
       return text.str();
     }
-    if (words.size() == 4 && (words[0] == "x" || words[0] == "s" || words[0] == "h")) {
-      static const std::map<std::string, std::string> kinds = {
-          {"x", "reference clock-to-Q"}, {"s", "setup"}, {"h", "hold"}};
+    if (words.size() == 4 && std::string("xshab").find(words[0]) != std::string::npos && words[0].size() == 1) {
+      static const std::map<std::string, std::string> kinds = {{"x", "reference clock-to-Q"},
+                                                               {"s", "setup"},
+                                                               {"h", "hold"},
+                                                               {"a", "setup with Q already stored"},
+                                                               {"b", "hold with Q already stored"}};
       text << kinds.at(words[0]) << " of data " << (words[3] == "r" ? "rise" : "fall") << " at the clock "
            << edgeName(clockEdge) << ", clock slew " << card.flop.constraintSlewNs.at(std::stoul(words[1]))
            << " ns, data slew " << card.flop.constraintSlewNs.at(std::stoul(words[2])) << " ns";

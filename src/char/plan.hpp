@@ -88,6 +88,15 @@ constexpr double pushOut = 0.10;  // clock-to-Q may grow by 10% at a setup or ho
 constexpr double searchMarginNs = 1.0;  // added to a search's windows so data edges can move
 constexpr double quietNs = 0.5;          // after an edge that should not move the output
 
+// A latch holds its bit when Q stays within 10% of its rail while this current pulls it toward
+// the other rail, from 1 ns after the edge for 5 ns.
+constexpr double testCurrentA = 1e-6;
+constexpr double testDelayNs = 1.0;
+constexpr double testLengthNs = 5.0;
+constexpr double pulseStartNs = 0.3;  // where pulse-width searches start
+constexpr double presetPulseNs = 1.0;  // the wide pulse that stores a known bit
+constexpr std::size_t flopPwlPoints = 19;
+
 // A search judges the output's 50% crossing at a fixed time, which a 5 ps step gives to within
 // 0.1 ps; the tables keep the finer step, for their slews. Like the tables' step it is kept off
 // the round value, at which ngspice stopped at the end of some transients.

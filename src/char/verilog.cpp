@@ -100,6 +100,8 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
       out << "        $setuphold(" << (clockEdge == Edge::Rise ? "posedge " : "negedge ") << flop.clock << ", "
           << flop.data << ", " << delay(setup) << ", " << delay(hold) << ");\n";
     }
+    out << "        $width(posedge " << flop.clock << ", " << delay(typical.minPulseHighNs) << ");\n";
+    out << "        $width(negedge " << flop.clock << ", " << delay(typical.minPulseLowNs) << ");\n";
     out << "    endspecify\n";
   } else if (!typical.arcs.empty()) {
     const std::size_t i = card.stated.slewIndex;

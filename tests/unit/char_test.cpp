@@ -556,6 +556,9 @@ Measures cleanFlopMeasures(const Plan& plan) {
     if (parts[0] == "x") value = 0.05e-9;
     if (parts[0] == "s") value = 0.02e-9;
     if (parts[0] == "h") value = -0.01e-9;
+    if (parts[0] == "a") value = 0.01e-9;
+    if (parts[0] == "b") value = -0.02e-9;
+    if (parts[0] == "w") value = parts[1] == "1" ? 0.25e-9 : 0.2e-9;
     if (parts[0] == "end") value = 1;
     measures[key] = value;
   }
@@ -610,8 +613,10 @@ BOOST_AUTO_TEST_CASE(two_decks_split_by_clock_edge) {
   BOOST_CHECK(flop.plans[0].clockEdge == Edge::Rise);
   BOOST_CHECK_EQUAL(flop.plans[0].leakage.size(), 4u);
   BOOST_CHECK(flop.plans[1].leakage.empty());
-  BOOST_CHECK_EQUAL(flop.plans[0].expectedKeys().size(), 4u * 2u + 49u * 19u + 9u * 6u + 1u);
-  BOOST_CHECK_EQUAL(flop.plans[1].expectedKeys().size(), 49u * 19u + 9u * 6u + 1u);
+  BOOST_CHECK_EQUAL(flop.plans[0].expectedKeys().size(), 4u * 2u + 49u * 19u + 9u * 10u + 2u + 1u);
+  BOOST_CHECK_EQUAL(flop.plans[1].expectedKeys().size(), 49u * 19u + 9u * 10u + 2u + 1u);
+  BOOST_CHECK_EQUAL(flop.plans[1].describe("w 0"), "least high clock pulse storing 0");
+  BOOST_CHECK(has(flop.plans[0].describe("b 0 1 f"), "hold with Q already stored of data fall"));
   BOOST_CHECK(has(flop.plans[1].describe("h 2 0 r"), "hold of data rise at the clock fall, clock slew 0.6 ns"));
   BOOST_CHECK(has(messageOf([&] { makePlan(flop.card, typical()); }), "makeFlopPlans"));
 
@@ -634,6 +639,13 @@ BOOST_AUTO_TEST_CASE(flop_decks_measure_their_own_edge) {
   BOOST_CHECK(has(rise, "let tq1 = t_m1mid + 1.1 * ref1"));
   BOOST_CHECK(has(rise, "echo \"emchar h 2 2 r $&hi2\""));
   BOOST_CHECK(has(rise, "if tries gt 8"));
+  BOOST_CHECK(has(rise, "iq q 0 pwl("));
+  BOOST_CHECK(has(rise, "alter @iq[pwl] = [ 0 0 $&u1 0 $&u1e 1e-06 $&u2 1e-06 $&u2e 0 $&u3 0 $&u3e -1e-06"));
+  BOOST_CHECK(has(rise, "meas tran qlo1 min v(q) from=$&t_m1 to=$&u2"));
+  BOOST_CHECK(has(rise, "let p1 = (qa1 gt 0.9) and (qe1 gt 1.62) and (qp1 gt 1.62)"));
+  BOOST_CHECK(has(rise, "echo \"emchar b 2 2 r $&hi2\""));
+  BOOST_CHECK(has(rise, "* PULSE WIDTH"));
+  BOOST_CHECK(has(rise, "echo \"emchar w 0 $&hi2\""));
 }
 
 BOOST_AUTO_TEST_CASE(a_search_that_gives_up_stops_the_run) {
@@ -688,6 +700,22 @@ BOOST_AUTO_TEST_CASE(slower_edge_sets_d_to_q_in_either_order) {
   }
 }
 
+BOOST_AUTO_TEST_CASE(worse_prior_value_sets_the_limit_in_either_order) {
+  for (int order = 0; order < 2; ++order) {
+    FlopCase flop;
+    flop.fall["s 2 0 r"] = order ? 0.07e-9 : 0.03e-9;
+    flop.fall["a 2 0 r"] = order ? 0.03e-9 : 0.07e-9;
+    flop.fall["h 0 2 f"] = order ? -0.05e-9 : 0.04e-9;
+    flop.fall["b 0 2 f"] = order ? 0.04e-9 : -0.05e-9;
+    CellModel model = flop.build();
+    const Constraint& setup = model.constraints.at(2);
+    const Constraint& hold = model.constraints.at(3);
+    BOOST_CHECK(setup.setup && setup.clockEdge == Edge::Fall && !hold.setup);
+    BOOST_CHECK_CLOSE(setup.rise[2][0], 0.07, 1e-6);
+    BOOST_CHECK_CLOSE(hold.fall[0][2], 0.04, 1e-6);
+  }
+}
+
 BOOST_AUTO_TEST_CASE(flop_limits_hold) {
   FlopCase flop;
   flop.rise["k 2 4 u v"] = 1.8 * 0.0199;  // Q must not move while D rises
@@ -697,6 +725,10 @@ BOOST_AUTO_TEST_CASE(flop_limits_hold) {
   FlopCase leaky;
   leaky.rise["l 3 o Q"] = 1.8 * (1 - 0.101);
   BOOST_CHECK(has(messageOf([&] { leaky.build(); }), "not within 10% of vdd"));
+  FlopCase pulseless;
+  pulseless.rise["w 1"] = 0;
+  pulseless.rise["w 0"] = -0.001e-9;
+  BOOST_CHECK(has(messageOf([&] { pulseless.build(); }), "least clock pulse is not positive"));
   FlopCase unreferenced;
   unreferenced.fall["x 0 2 f"] = 0;
   BOOST_CHECK(has(messageOf([&] { unreferenced.build(); }), "reference clock-to-Q of data fall"));
@@ -706,6 +738,7 @@ BOOST_AUTO_TEST_CASE(flop_limits_hold) {
 
 BOOST_AUTO_TEST_CASE(flop_views) {
   FlopCase flop;
+  flop.rise["w 0"] = 0.26e-9;  // the low pulse storing 0 is the wider
   CellModel model = flop.build();
   std::string liberty = libertyText("emcasc__tt", typical(), {model}, "emchar");
   BOOST_CHECK(has(liberty, "statetable (\"CLK D\", \"IQ\")"));
@@ -718,9 +751,13 @@ BOOST_AUTO_TEST_CASE(flop_views) {
   BOOST_CHECK(has(verilog, "always @(posedge CLK or negedge CLK) state <= D;"));
   BOOST_CHECK(has(verilog, "(negedge CLK => (Q +: D)) = (0.0500, 0.0500);"));
   BOOST_CHECK(has(verilog, "$setuphold(posedge CLK, D, 0.0200, -0.0100);"));
+  BOOST_CHECK(has(verilog, "$width(posedge CLK, 0.2500);"));
+  BOOST_CHECK(has(verilog, "$width(negedge CLK, 0.2600);"));
+  BOOST_CHECK(has(liberty, "timing_type : min_pulse_width;"));
   std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
   BOOST_CHECK(has(sheet, "build/char/tt/em_detff_1/rise/deck.sp and build/char/tt/em_detff_1/fall/deck.sp"));
-  BOOST_CHECK(has(sheet, "## Setup and hold"));
+  BOOST_CHECK(has(sheet, "## Setup, hold and pulse width"));
+  BOOST_CHECK(has(sheet, "| tt | 250.0 | 260.0 |"));
   BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
 }
 
