@@ -412,3 +412,56 @@ each pin now covers two crossings on its track.
 OpenROAD's write_cdl lists the taps and leaves the fills out, so the block bench needs
 em_tap_1 from `signoff extract`, which comes with the block bench (block:piso4).
 
+
+Review of the flop searches
+---------------------------
+
+One reviewer read src/char/flop_deck.cpp, flop_model.cpp and the decks it wrote for the
+em_detff_1 study netlist against doc/characterisation.rst and the amendments to the section
+Characterisation, worked out the timeline of every transient at both clock edges from the
+deck's formulas, and ran its own short ngspice transients on the study netlist at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 33
+     - The pulse-width test of 0 depended on the test of 1
+     - breaks a requirement
+     - A 1 ns pulse stores 1 before the second test
+     - The pulse-width section of both study decks at tt
+   * - 34
+     - A pulse search could only stop at the clock's ramp
+     - breaks a requirement
+     - The ramp is a floor, and a side that passes there ends
+     - The deck test in tests/unit/char_test.cpp, the study decks at tt
+   * - 35
+     - The document gave the clock's starting level backwards
+     - wrong words
+     - Reworded
+     - doc/characterisation.rst
+
+33. When a pulse of a1 was too short to store 1, the latch still held 0 when the pulse of a2
+    was to store 0, so Q stayed at 0 and the second test passed whatever a2 was. In the
+    reviewer's rising-edge runs, a1 = a2 = 44 ps gave qp1 = -0.090 V and qp2 = 0.011 V, so the
+    lower end of the search passed on the bit-0 side, moved below the clock's ramp and stopped
+    the deck. A 1 ns pulse with D high now stores 1 between the two tests. The rising-edge deck's
+    pulse section then found 85 ps for 1 and 126 ps for 0, and the falling-edge deck's 45 ps and
+    136 ps.
+34. The search started 256 ps either side of 0.3 ns, 2.3 ps above the ramp of the fastest
+    constraint slew (41.7 ps), and widening the lower end below the ramp stopped the run. The
+    ramp plus 1 ps is now the floor of the search, and a bit that passes at the floor ends there.
+35. doc/characterisation.rst said the clock starts at the level the measured edge leaves. It
+    starts at the level that edge arrives at, as plan.hpp says.
+
+The same reviewer found the sequences, PWL times, pass criteria, bisection directions and
+neighbour starts of the table, reference, setup and hold transients correct at both edges, and
+the key mapping to Liberty's constraints. Two points were reasoned and not run. The data pin's
+energy subtracts the leakage of the state after the bit is stored while Q still holds the old
+bit, about 0.01 fJ. The clock pin's energy with Q holding and the output's energy related to
+the clock may count the clock's own charge twice in a power tool, which depends on the tool.

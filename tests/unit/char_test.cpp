@@ -281,7 +281,7 @@ BOOST_AUTO_TEST_CASE(pairs_switch_together_and_limit_the_states) {
     }
   }
   BOOST_CHECK_EQUAL(fromA, 2u);
-  std::string deck = deckText(plan, "/tmp/x.spice", {"A", "A_N", "B", "B_N", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"}, "models.lib");
+  std::string deck = deckText(plan, "/abs/em_dcvs_xor2_1.spice", {"A", "A_N", "B", "B_N", "VGND", "VNB", "VPB", "VPWR", "X", "X_N"}, "models.lib");
   BOOST_CHECK(has(deck, "alter @va_n[pulse] = [ 1.8 0 $&rise_start"));
 }
 
@@ -357,25 +357,24 @@ BOOST_AUTO_TEST_SUITE_END()
 
 BOOST_AUTO_TEST_SUITE(model)
 
-BOOST_AUTO_TEST_CASE(settling_limit_is_two_percent) {
+// The inverter's model takes `inside` for the key and refuses `outside`, naming the limit.
+void checkLimit(const std::string& key, double inside, double outside, const std::string& message) {
   Plan plan = makePlan(inverter(), typical());
   Measures measures = cleanMeasures(plan);
-  std::string key = pointKey(0, 2, 5, "f", "v");  // input falls, output rises to 1.8 V
-  measures[key] = 1.8 * (1 - 0.0199);
+  measures[key] = inside;
   BOOST_CHECK_NO_THROW(buildModel(plan, measures, 3.2844));
-  measures[key] = 1.8 * (1 - 0.0201);
-  BOOST_CHECK(has(messageOf([&] { buildModel(plan, measures, 3.2844); }), "not within 2% of vdd"));
+  measures[key] = outside;
+  BOOST_CHECK(has(messageOf([&] { buildModel(plan, measures, 3.2844); }), message));
+}
+
+BOOST_AUTO_TEST_CASE(settling_limit_is_two_percent) {
+  // The input falls and the output rises to 1.8 V.
+  checkLimit(pointKey(0, 2, 5, "f", "v"), 1.8 * (1 - 0.0199), 1.8 * (1 - 0.0201), "not within 2% of vdd");
 }
 
 BOOST_AUTO_TEST_CASE(leakage_levels_within_ten_percent) {
-  Plan plan = makePlan(inverter(), typical());
-  Measures measures = cleanMeasures(plan);
-  std::size_t state = plan.leakageIndex({{"A", false}});
-  std::string key = "l " + std::to_string(state) + " o Y";
-  measures[key] = 1.8 * (1 - 0.099);
-  BOOST_CHECK_NO_THROW(buildModel(plan, measures, 3.2844));
-  measures[key] = 1.8 * (1 - 0.101);
-  BOOST_CHECK(has(messageOf([&] { buildModel(plan, measures, 3.2844); }), "not within 10% of vdd"));
+  std::size_t state = makePlan(inverter(), typical()).leakageIndex({{"A", false}});
+  checkLimit("l " + std::to_string(state) + " o Y", 1.8 * (1 - 0.099), 1.8 * (1 - 0.101), "not within 10% of vdd");
 }
 
 BOOST_AUTO_TEST_CASE(energy_capacitance_and_leakage_by_hand) {
@@ -645,6 +644,9 @@ BOOST_AUTO_TEST_CASE(flop_decks_measure_their_own_edge) {
   BOOST_CHECK(has(rise, "let p1 = (qa1 gt 0.9) and (qe1 gt 1.62) and (qp1 gt 1.62)"));
   BOOST_CHECK(has(rise, "echo \"emchar b 2 2 r $&hi2\""));
   BOOST_CHECK(has(rise, "* PULSE WIDTH"));
+  BOOST_CHECK(has(rise, "let floor = rc + 1e-12"));
+  BOOST_CHECK(has(rise, "if (fixed1 eq 0) and (p1 eq 1) and (lo1 le floor)"));
+  BOOST_CHECK(has(rise, "let c1 = o1 + rc + 1e-09"));  // the pulse that stores 1 before the test of 0
   BOOST_CHECK(has(rise, "echo \"emchar w 0 $&hi2\""));
 }
 
