@@ -87,7 +87,8 @@ void constraints(std::ostringstream& out, const std::vector<CellModel>& corners)
     for (const auto& constraint : model.constraints)
       for (bool dataRises : {true, false}) {
         out << "\n" << (constraint.setup ? "Setup" : "Hold") << " (ps), data " << (dataRises ? "rising" : "falling")
-            << ", " << edgeName(constraint.clockEdge) << "ing clock, at " << model.corner.name << ":\n\n";
+            << ", " << (constraint.clockEdge == Edge::Rise ? "rising" : "falling") << " clock, at " << model.corner.name
+            << ":\n\n";
         out << "| Clock (ns) \\ data (ns) |";
         for (double slew : slews) out << " " << general(slew) << " |";
         out << "\n|---|";
@@ -193,7 +194,7 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     for (std::size_t a = 0; a < typical.arcs.size(); ++a) {
       const TimingArc& arc = typical.arcs[a];
       if (arc.clockEdge) {
-        out << "\n## " << arc.input << " to " << arc.output << " at the " << edgeName(*arc.clockEdge) << "ing edge\n\n";
+        out << "\n## " << arc.input << " to " << arc.output << " at the " << (*arc.clockEdge == Edge::Rise ? "rising" : "falling") << " edge\n\n";
         out << "Delays run from 50% of the clock to 50% of the output, slews from 20% to 80%, each with the data "
                "set up long before. Energy is drawn from the supplies, less leakage and, on the output's rise, the "
                "load's CV2.\n";

@@ -100,8 +100,11 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
       out << "        $setuphold(" << (clockEdge == Edge::Rise ? "posedge " : "negedge ") << flop.clock << ", "
           << flop.data << ", " << delay(setup) << ", " << delay(hold) << ");\n";
     }
+    // Yosys has no $width rule, so its read of the model skips them.
+    out << "`ifndef YOSYS\n";
     out << "        $width(posedge " << flop.clock << ", " << delay(typical.minPulseHighNs) << ");\n";
     out << "        $width(negedge " << flop.clock << ", " << delay(typical.minPulseLowNs) << ");\n";
+    out << "`endif\n";
     out << "    endspecify\n";
   } else if (!typical.arcs.empty()) {
     const std::size_t i = card.stated.slewIndex;

@@ -753,12 +753,14 @@ BOOST_AUTO_TEST_CASE(flop_views) {
   BOOST_CHECK(has(verilog, "always @(posedge CLK or negedge CLK) state <= D;"));
   BOOST_CHECK(has(verilog, "(negedge CLK => (Q +: D)) = (0.0500, 0.0500);"));
   BOOST_CHECK(has(verilog, "$setuphold(posedge CLK, D, 0.0200, -0.0100);"));
-  BOOST_CHECK(has(verilog, "$width(posedge CLK, 0.2500);"));
+  BOOST_CHECK(has(verilog, "`ifndef YOSYS\n        $width(posedge CLK, 0.2500);"));
   BOOST_CHECK(has(verilog, "$width(negedge CLK, 0.2600);"));
   BOOST_CHECK(has(liberty, "timing_type : min_pulse_width;"));
   std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
   BOOST_CHECK(has(sheet, "build/char/tt/em_detff_1/rise/deck.sp and build/char/tt/em_detff_1/fall/deck.sp"));
   BOOST_CHECK(has(sheet, "## Setup, hold and pulse width"));
+  BOOST_CHECK(has(sheet, "Setup (ps), data rising, rising clock, at tt:"));
+  BOOST_CHECK(has(sheet, "## CLK to Q at the falling edge"));
   BOOST_CHECK(has(sheet, "| tt | 250.0 | 260.0 |"));
   BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
 }
