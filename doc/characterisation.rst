@@ -20,6 +20,8 @@ point at which the datasheet, the pin capacitance and the Verilog delays are rea
 Kind              Views
 ================  ===========================================================================
 combinational     tables for every arc, pin capacitance, leakage in every input state
+flop              a dual-edge flip-flop: clock-to-Q tables at both clock edges, setup and
+                  hold at both clock edges for both data edges, pin capacitance, leakage
 tie               leakage and constant outputs (em_conb_1)
 tap, fill         area and supply pins only (em_tap_1, em_fill_1, em_fill_2)
 ================  ===========================================================================
@@ -44,10 +46,12 @@ corner's process, `.temp` and vdd from signoff/emcasc.limits.toml), then runs fr
 An input's partner in a complementary pair switches with it. The input is a straight ramp from
 rail to rail lasting the table's 20% to 80% slew divided by 0.6, as the kit's own driver
 waveform and signoff's arcs check assume. Each edge's window runs for the ramp plus
-1 ns + 100 ns/pF times the load. Every transient holds ngspice's step at 2 ps or less, because
-with the step free to grow to the ramp ngspice passed over fast output edges and put delays out
-by more than 0.5 ns at 1.5 ns of slew. Against a 0.5 ps run of the same deck, 2 ps kept every delay
-within 0.1% and every slew within 1.3%.
+1 ns + 60 ns/pF times the load. Every transient holds ngspice's step at 1.999 ps or less,
+because with the step free to grow to the ramp ngspice passed over fast output edges and put
+delays out by more than 0.5 ns at 1.5 ns of slew. Against a 0.5 ps run of the same deck, 2 ps
+kept every delay within 0.1% and every slew within 1.3%. A step of exactly 2 ps stopped ngspice
+at some corners of a flop's data waveform ("timestep too small" at the data source), where
+1.999 ps did not.
 
 =====================  ==================================================================
 Figure                 Measure
@@ -73,13 +77,72 @@ within 10% of vdd of the function's level stops the run, names the cell, corner 
 and leaves no Liberty file. tests/unit/char_test.cpp and tests/checks/test_emchar_cli.py hold
 each of these.
 
+Flip-flops
+----------
+
+A flop card names the clock, the data and the output, and three slews for the setup and hold
+tables. emchar writes two decks for each corner, one for each clock edge, so that both cores
+stay busy. Each transient of a deck takes the same course:
+
+1. the clock starts at the level that the measured edge arrives at, and its first edge stores 0
+   with D low, whatever state the operating point found;
+2. D rises, and the measured edge stores 1;
+3. the opposite edge stores 1 again, so the output holds;
+4. D falls, and the measured edge stores 0.
+
+A window that moves the output lasts the ramp plus the settling time of the load above, and one
+that should not lasts the ramp and 0.5 ns. The clock-to-Q tables take one such transient a
+point, with D's ramp at the stated slew. The same transient gives the clock pin's energy while
+the output holds (step 3), the data pin's energy while the clock holds (steps 2 and 4) and the
+pin capacitances.
+
+Setup and hold are searched at every pair of the three slews, clock against data, for both data
+edges and for both values that Q held before the edge. A reference transient with D set up and
+held long before gives the clock-to-Q of each stored value. A limit is the least offset from the
+data's 50% point to the clock's (setup) or from the clock's to the data's (hold) at which the
+cell stores the bit and the closing latch holds it:
+
+- where Q switches, it crosses 50% within 1.1 times the reference and ends within 10% of vdd of
+  its rail;
+- where Q already held the bit, it never leaves 10% of vdd of its rail;
+- in both, Q stays within 10% of its rail at the end of a 1 uA test current that pulls it toward
+  the other rail for 5 ns from 1 ns after the edge, which a latch left with X and Y split cannot
+  resist.
+
+In a hold transient D leaves the stored level after the edge. Each search brackets the limit
+16 ps either side of its neighbour's result (256 ps either side of zero for the first of a
+table), moves and doubles a missed end at most 8 times, and then halves the bracket to 1 ps. The
+search for the edge storing 1 and the one storing 0 run in step and share every transient. A
+search's windows are 1 ns longer, so that the data edges can move, and hold the test current;
+its step is 5 ps, which places a 50% crossing at a fixed time to within 0.1 ps. A bracket that
+cannot be found, or an offset that would leave the transient, stops the run. Each published limit
+is the larger of the two prior values of Q.
+
+The Liberty model is a statetable on the clock and D, with rising_edge and falling_edge arcs and
+setup_rising, hold_rising, setup_falling and hold_falling constraints. Liberty takes one
+internal power table for the output, so each entry is the larger of the two clock edges. The
+Verilog model stores D at both edges, with both edges' delays and a $setuphold for each edge
+at the stated point, the larger of the two data edges' limits.
+
+Each deck also searches the least clock pulse that opens and closes the latch of its measured
+edge (a low pulse for the rising edge, a high one for the falling edge), at the fastest of the
+three slews and for both bits in one transient. The latch first stores the opposite bit (the
+second test after a 1 ns pulse that stores it whatever the first pulse did), D settles before
+the pulse, toggles again after it, and the latch must then hold the bit under the test current.
+A pulse narrower than the clock's ramp does not reach the rails, so the search stops at the ramp
+and publishes it if even that pulse works. The larger of the two bits is published as a min_pulse_width arc of the clock and
+as $width in the Verilog model.
+
 Power and figures of merit
 --------------------------
 
 P is the average power while the slowest arc's input toggles at the card's frequency (100 MHz
 for em_inv_1, one rise and one fall each period) into the stated load, with the other inputs in
 that arc's side state. It holds both edges' energies, the load's CV² once and the mean leakage
-of the two states. PDP, EDP and PEP are P·D, P·D·D and P·P·D, as section III of "Design of
+of the two states. For a flop, the clock runs at the card's frequency and D changes once each
+half period, rising while the clock is low and falling while it is high, so that each edge
+stores a new bit, and D is the least D to Q delay, setup plus clock-to-Q, of the slower clock
+edge and data edge at the stated point. PDP, EDP and PEP are P·D, P·D·D and P·P·D, as section III of "Design of
 Double Latch-Multiplexed Outputs Paradigm Based Power Gated Dual Edge Triggering Flip-Flop"
 defines them.
 
@@ -125,34 +188,45 @@ CI budget
 ---------
 
 The plan's budget table was an estimate. These were timed on this machine on 2026-12-19 as whole
-processes, median of three runs after a warm-up, pinned to two processors.
+processes, median of three runs after a warm-up, pinned to two processors, on the decks that
+`make lib` writes from commit c409e33 onward.
 
 ==========================================  ==============================================
 Step                                        Time on two cores
 ==========================================  ==============================================
-em_inv_1 deck at tt (ngspice alone)         12.6 s (6.5 s of it loading the models)
-em_inv_1 deck at ss (ngspice alone)         12.0 s
-emchar, four decks of two cells, --jobs 2   26.6 s, the same as ngspice alone on the same
-                                            decks two at a time (ratio 1.00)
+em_inv_1 deck at tt (ngspice alone)         14.0 s (about 6.5 s of it loading the models)
+em_inv_1 deck at ss (ngspice alone)         13.0 s
+emchar, four decks of two cells, --jobs 2   20.6 s, against 22.5 s for ngspice alone on the
+                                            same decks run two at a time (ratio 0.90,
+                                            because emchar starts a deck as soon as a
+                                            processor frees)
 `make lib` in CI                            see the lib stage in build/stages.txt
 ==========================================  ==============================================
 
-em_detff_1 is not drawn, so its deck cannot be timed yet. Its constraint searches are estimated
-from one transient of the study netlist (benches/review/em_detff_1_study.spice, schematic, no
-wire resistance), 5 ns long at a 2 ps step into 10 fF: 0.54 s at tt and 0.33 s at ss, from 20
-transients less a run with none. em_inv_1 showed no measurable cost of its extracted resistors
-at the same step (0.11 s against 0.10 s a transient), but a flip-flop has more internal nets, so
-we allow up to 1.5 times that.
+em_detff_1 is not drawn, so its own decks cannot be timed yet. We timed emchar instead on the
+schematic study netlist (benches/review/em_detff_1_study.spice, no wire resistance) with the
+card in benches/review/detff_card, as benches/review/detff_char_time.sh runs it (with the
+argument tt for one corner), pinned to two processors. Each run is one emchar call, timed once.
 
-- A bisection to 1 ps that starts 16 ps either side of its neighbour's result takes 5 halvings
-  and 2 transients to confirm the bracket, and the first point of each series starts 256 ps
-  wide and takes 11, so a 3 by 3 series averages 7.4 transients a search.
-- The plan's 120 searches a corner (finding 27 of doc/design_review.rst) are then 888
-  transients a corner, 480 s at tt and 293 s at ss.
-- Clock-to-Q tables add 98 transients a corner, 85 s at both, and the four decks (each corner
-  split by clock edge) load the models four times.
+- With the searches of commit de9231f (push-out and settling only), both corners took 7 min
+  35 s of wall time and 14 min 48 s of processor time. Each of the four decks ran 253 to 269
+  transients: 49 for the tables, 4 for leakage (in the rising-edge deck), 9 references and
+  about 22 for each of the 9 pairs of slews. The ss decks stopped, as they should: the study
+  netlist's stored 0 falls too slowly at ss for the output slew to reach 20% of vdd within its
+  window (the weak zero that review:detff_weak_zero records), and emchar named the measure and
+  wrote no Liberty.
+- With the amended searches (the test current, both prior values of Q and the pulse widths),
+  the tt corner alone took 9 min 28 s of wall time and 18 min 17 s of processor time, and its
+  two decks ran 457 and 464 transients. OpenSTA read its Liberty with no warning, Yosys read its
+  Liberty, and Icarus Verilog ran the model through both clock edges. Yosys has no $width rule
+  and stopped on the Verilog model's, so the writer now keeps them from Yosys, and Yosys read
+  the model with that change made to the run's file.
 
-That is about 7.4 minutes of wall time on two cores for em_detff_1 at both corners, or up to
-11 minutes with the 1.5 times allowance. em_detff_dcvs_1 has about 1.4 times the devices, so
-the two flip-flops come to 18 to 26 minutes against the plan's 12 minutes for all 12 cells.
-The row budget:characterisation stays on signoff/pending until em_detff_1's own deck is timed.
+A search pair takes more than the 7 transients that a bracket of 32 ps needs to confirm and
+halve to 1 ps, because neighbouring setups of the falling data edge differ by up to 400 ps, so
+brackets widen before they halve. The two corners took about the same time in the first run,
+so em_detff_1 comes to about 19 minutes on two cores before any cost of extracted wire
+resistance, and with em_detff_dcvs_1 at about 1.4 times the devices the two flip-flops come to
+about 45 minutes, against the plan's 12 minutes for all 12 cells. The row budget:characterisation
+stays on signoff/pending until em_detff_1's own decks are timed and the characterisation fits
+the CI budget.
