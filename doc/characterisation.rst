@@ -28,8 +28,8 @@ tap, fill         area and supply pins only (em_tap_1, em_fill_1, em_fill_2)
 
 The grid spans the kit's own range for inv_1 (0.01 to 1.5 ns of input slew, 0.5 fF upward).
 em_inv_1's last load is 0.11 pF, where its rising output slew reaches 1.33 ns at tt and 1.65 ns
-at ss, about the kit's 1.5 ns input limit. The grid holds 0.1 ns and 10 fF, the point at which the kit comparisons are
-made, so the datasheet's figures need no interpolation.
+at ss, about the kit's 1.5 ns input limit. The grid holds 0.1 ns and 10 fF, the point at which
+the kit comparisons are made, so the datasheet's figures need no interpolation.
 
 Decks and measures
 ------------------
@@ -106,8 +106,8 @@ cell stores the bit and the closing latch holds it:
   its rail;
 - where Q already held the bit, it never leaves 10% of vdd of its rail;
 - in both, Q stays within 10% of its rail at the end of a 1 uA test current that pulls it toward
-  the other rail for 5 ns from 1 ns after the edge, which a latch left with X and Y split cannot
-  resist.
+  the other rail for 5 ns from 1 ns after the edge, so that a latch left with X and Y split
+  fails.
 
 In a hold transient D leaves the stored level after the edge. Each search brackets the limit
 16 ps either side of its neighbour's result (256 ps either side of zero for the first of a
@@ -130,8 +130,13 @@ three slews and for both bits in one transient. The latch first stores the oppos
 second test after a 1 ns pulse that stores it whatever the first pulse did), D settles before
 the pulse, toggles again after it, and the latch must then hold the bit under the test current.
 A pulse narrower than the clock's ramp does not reach the rails, so the search stops at the ramp
-and publishes it if even that pulse works. The larger of the two bits is published as a min_pulse_width arc of the clock and
-as $width in the Verilog model.
+and publishes it if even that pulse works. The larger of the two bits is published as a
+min_pulse_width arc of the clock and as $width in the Verilog model, inside an ifndef YOSYS
+guard, because Yosys has no $width rule.
+
+Leakage is measured in the rising-edge deck in the four states of clock and data, each holding
+the bit that the clock's last edge stored (Q equals D), as the mean supply current over the last
+1 ns of a 5 ns transient.
 
 Power and figures of merit
 --------------------------
@@ -142,15 +147,16 @@ that arc's side state. It holds both edges' energies, the load's CV² once and t
 of the two states. For a flop, the clock runs at the card's frequency and D changes once each
 half period, rising while the clock is low and falling while it is high, so that each edge
 stores a new bit, and D is the least D to Q delay, setup plus clock-to-Q, of the slower clock
-edge and data edge at the stated point. PDP, EDP and PEP are P·D, P·D·D and P·P·D, as section III of "Design of
-Double Latch-Multiplexed Outputs Paradigm Based Power Gated Dual Edge Triggering Flip-Flop"
-defines them.
+edge and data edge at the stated point. PDP, EDP and PEP are P·D, P·D·D and P·P·D, as
+section III of "Design of Double Latch-Multiplexed Outputs Paradigm Based Power Gated Dual Edge
+Triggering Flip-Flop" defines them.
 
 `make cycle` checks these figures with a second simulation. tests/cases/em_inv_1_cycle.sp is a
 deck written apart from emchar that drives em_inv_1 with a 100 MHz square wave of 0.1 ns slew
 into 10 fF and integrates the supply current over a whole period and over each half.
-tests/checks/cycle_check.py holds the Liberty and datasheet to it within 2%. Run on 2026-12-19
-against the views committed with this document, every figure agreed within 0.05% at tt and ss.
+tests/checks/cycle_check.py holds the Liberty and datasheet to it within 2%. In the `make cycle`
+stage of the fresh-clone CI run of commit e2dbf93 (2026-12-19), every figure agreed within
+0.05% at tt and ss.
 
 ==============================  =====================  =====================
 Figure of em_inv_1              tt (emchar / cycle)    ss (emchar / cycle)
