@@ -74,8 +74,8 @@ A measure that fails, a line that does not parse, a value printed twice, an ngsp
 time-step failure, a deck that ends before its last line, a non-zero exit of ngspice, an output
 not within 2% of vdd of its rail at a window's end, or a leakage state whose outputs are not
 within 10% of vdd of the function's level stops the run, names the cell, corner and measure,
-and leaves no Liberty file. tests/unit/char_test.cpp and tests/checks/test_emchar_cli.py hold
-each of these.
+and leaves no Liberty file. An interrupt or kill of emchar stops its running decks as well.
+tests/unit/char_test.cpp and tests/checks/test_emchar_cli.py hold each of these.
 
 Flip-flops
 ----------

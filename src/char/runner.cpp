@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <csignal>
 #include <cstdlib>
 #include <cstring>
 #include <fstream>
@@ -15,6 +16,22 @@
 namespace emcasc::chr {
 
 namespace {
+
+volatile std::sig_atomic_t stopSignal = 0;
+
+void onStop(int signal) { stopSignal = signal; }
+
+void stopAll(const std::map<pid_t, std::size_t>& running) {
+  int status = 0;
+  for (const auto& [pid, index] : running) {
+    (void)index;
+    kill(pid, SIGTERM);
+  }
+  for (const auto& [pid, index] : running) {
+    (void)index;
+    waitpid(pid, &status, 0);
+  }
+}
 
 pid_t start(const Job& job, const std::string& simulator) {
   // ngspice reads .spiceinit from the folder it starts in.
@@ -50,6 +67,16 @@ void runJobs(std::vector<Job>& jobs, const std::string& simulator, int parallel,
              const std::function<bool(const Job&, int finished)>& done) {
   if (parallel < 1) parallel = 1;
   std::map<pid_t, std::size_t> running;
+
+  // An interrupt or a kill stops the decks too, which do not share emchar's process group
+  // when a caller such as `timeout` signals emchar alone.
+  struct sigaction action = {};
+  action.sa_handler = onStop;
+  sigemptyset(&action.sa_mask);
+  stopSignal = 0;
+  sigaction(SIGINT, &action, nullptr);
+  sigaction(SIGTERM, &action, nullptr);
+
   std::size_t next = 0;
   int finished = 0;
   while (next < jobs.size() || !running.empty()) {
@@ -59,6 +86,10 @@ void runJobs(std::vector<Job>& jobs, const std::string& simulator, int parallel,
     }
     int status = 0;
     pid_t pid = waitpid(-1, &status, 0);
+    if (stopSignal) {
+      stopAll(running);
+      throw std::runtime_error("stopped by signal " + std::to_string(stopSignal));
+    }
     if (pid < 0) {
       if (errno == EINTR) continue;
       throw std::runtime_error(std::string("waitpid failed: ") + std::strerror(errno));
@@ -70,14 +101,7 @@ void runJobs(std::vector<Job>& jobs, const std::string& simulator, int parallel,
     job.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
     ++finished;
     if (!done(job, finished)) {
-      for (const auto& [other, index] : running) {
-        (void)index;
-        kill(other, SIGTERM);
-      }
-      for (const auto& [other, index] : running) {
-        (void)index;
-        waitpid(other, &status, 0);
-      }
+      stopAll(running);
       return;
     }
   }

@@ -1,7 +1,9 @@
 import os
+import signal
 import stat
 import subprocess
 import tempfile
+import time
 import unittest
 from pathlib import Path
 
@@ -157,6 +159,31 @@ class Emchar(unittest.TestCase):
         project = Project(self, echo(TIE_LOG))
         (project.path / "corners.toml").write_text(CORNERS.replace('process = "ss"', 'process = "nokit"'))
         self.assertRefused(project.run(), "no known process", project)
+
+    def test_a_kill_stops_every_deck(self):
+        project = Project(self, "import os, time\n"
+                                "open(os.path.join(os.environ['EMCASC_PIDS'], str(os.getpid())), 'w').close()\n"
+                                "time.sleep(600)\n")
+        pids = project.path / "pids"
+        pids.mkdir()
+        arguments = list(project.arguments)
+        emchar = subprocess.Popen([EMCHAR, *arguments], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                  env=dict(os.environ, EMCASC_PIDS=str(pids)))
+        self.addCleanup(emchar.kill)
+        for _ in range(200):
+            if len(list(pids.iterdir())) == 2:
+                break
+            time.sleep(0.05)
+        decks = [int(path.name) for path in pids.iterdir()]
+        self.assertEqual(len(decks), 2, "both decks should be running")
+        emchar.send_signal(signal.SIGTERM)
+        stdout, stderr = emchar.communicate(timeout=60)
+        self.assertNotEqual(emchar.returncode, 0)
+        self.assertIn("stopped by signal 15", stderr)
+        for pid in decks:
+            with self.assertRaises(ProcessLookupError, msg=f"deck {pid} still runs"):
+                os.kill(pid, 0)
+        self.assertFalse(project.liberty("tt").exists())
 
     def test_bad_options_stop_the_run(self):
         project = Project(self, echo(TIE_LOG))
