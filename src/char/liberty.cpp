@@ -47,6 +47,21 @@ double tableMax(const Table& values) {
   return most;
 }
 
+// Opens an input pin's group with its capacitance, slew limit and supplies.
+void inputPin(std::ostringstream& out, const CellModel& model, const std::string& name, bool clock) {
+  const CellCard& card = model.card;
+  const PinCapacitance& capacitance = model.capacitance.at(name);
+  out << "    pin (\"" << name << "\") {\n";
+  out << "      direction : input;\n";
+  if (clock) out << "      clock : true;\n";
+  out << "      capacitance : " << number(capacitance.mean()) << ";\n";
+  out << "      rise_capacitance : " << number(capacitance.rise) << ";\n";
+  out << "      fall_capacitance : " << number(capacitance.fall) << ";\n";
+  out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
+  out << "      related_power_pin : \"" << card.supplyOf("primary_power") << "\";\n";
+  out << "      related_ground_pin : \"" << card.supplyOf("primary_ground") << "\";\n";
+}
+
 void pgPins(std::ostringstream& out, const CellCard& card) {
   std::string nwell = card.supplyOf("nwell");
   std::string pwell = card.supplyOf("pwell");
@@ -97,14 +112,7 @@ void flopCell(std::ostringstream& out, const CellModel& model) {
   }
 
   // CLOCK
-  const PinCapacitance& clock = model.capacitance.at(flop.clock);
-  out << "    pin (\"" << flop.clock << "\") {\n";
-  out << "      direction : input;\n      clock : true;\n";
-  out << "      capacitance : " << number(clock.mean()) << ";\n";
-  out << "      rise_capacitance : " << number(clock.rise) << ";\n";
-  out << "      fall_capacitance : " << number(clock.fall) << ";\n";
-  out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
-  out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  inputPin(out, model, flop.clock, true);
   out << "      timing () {\n";
   out << "        related_pin : \"" << flop.clock << "\";\n";
   out << "        timing_type : min_pulse_width;\n";
@@ -122,14 +130,7 @@ void flopCell(std::ostringstream& out, const CellModel& model) {
   out << "      }\n    }\n";
 
   // DATA, with setup and hold at both clock edges
-  const PinCapacitance& data = model.capacitance.at(flop.data);
-  out << "    pin (\"" << flop.data << "\") {\n";
-  out << "      direction : input;\n";
-  out << "      capacitance : " << number(data.mean()) << ";\n";
-  out << "      rise_capacitance : " << number(data.rise) << ";\n";
-  out << "      fall_capacitance : " << number(data.fall) << ";\n";
-  out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
-  out << "      related_power_pin : \"" << power << "\";\n      related_ground_pin : \"" << ground << "\";\n";
+  inputPin(out, model, flop.data, false);
   for (const auto& constraint : model.constraints) {
     out << "      timing () {\n";
     out << "        related_pin : \"" << flop.clock << "\";\n";
@@ -209,15 +210,7 @@ void cell(std::ostringstream& out, const CellModel& model) {
 
   // INPUTS
   for (const auto& input : card.inputs()) {
-    const PinCapacitance& capacitance = model.capacitance.at(input);
-    out << "    pin (\"" << input << "\") {\n";
-    out << "      direction : input;\n";
-    out << "      capacitance : " << number(capacitance.mean()) << ";\n";
-    out << "      rise_capacitance : " << number(capacitance.rise) << ";\n";
-    out << "      fall_capacitance : " << number(capacitance.fall) << ";\n";
-    out << "      max_transition : " << number(card.grid.slewNs.back()) << ";\n";
-    out << "      related_power_pin : \"" << power << "\";\n";
-    out << "      related_ground_pin : \"" << ground << "\";\n";
+    inputPin(out, model, input, false);
     out << "    }\n";
   }
 

@@ -69,15 +69,20 @@ std::string messageOf(const std::function<void()>& action) {
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
+std::vector<std::string> splitKey(const std::string& key) {
+  std::istringstream words(key);
+  std::vector<std::string> parts;
+  std::string word;
+  while (words >> word) parts.push_back(word);
+  return parts;
+}
+
 // Measures as a clean deck prints them: every delay and slew `delay` ns, settled outputs,
 // no supply or input charge, no leakage.
 Measures cleanMeasures(const Plan& plan, double delay = 0.05) {
   Measures measures;
   for (const auto& key : plan.expectedKeys()) {
-    std::istringstream words(key);
-    std::vector<std::string> parts;
-    std::string word;
-    while (words >> word) parts.push_back(word);
+    std::vector<std::string> parts = splitKey(key);
     double value = 0;
     if (parts[0] == "t") {
       const ArcVariant& arc = plan.variants.at(std::stoul(parts[1]));
@@ -538,10 +543,7 @@ Measures cleanFlopMeasures(const Plan& plan) {
   Measures measures;
   const double vdd = plan.corner.vdd;
   for (const auto& key : plan.expectedKeys()) {
-    std::istringstream words(key);
-    std::vector<std::string> parts;
-    std::string word;
-    while (words >> word) parts.push_back(word);
+    std::vector<std::string> parts = splitKey(key);
     double value = 0;
     if (parts[0] == "l" && parts[2] == "i") value = -1e-9;
     if (parts[0] == "l" && parts[2] == "o") value = plan.leakage.at(std::stoul(parts[1])).outputs.at("Q") ? vdd : 0;
