@@ -1,8 +1,8 @@
 #include "card.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
-#include <fstream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -300,11 +300,7 @@ CellCard parseCard(const std::string& text, const std::string& source) {
 }
 
 CellCard readCard(const std::string& path) {
-  std::ifstream stream(path);
-  if (!stream) throw std::runtime_error(path + ": cannot read the cell card");
-  std::ostringstream text;
-  text << stream.rdbuf();
-  return parseCard(text.str(), path);
+  return parseCard(readFile(path, "the cell card"), path);
 }
 
 }  // namespace emcasc::chr

@@ -1,8 +1,8 @@
 #include "corner.hpp"
+#include "text.hpp"
 
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -62,11 +62,7 @@ std::vector<Corner> parseCorners(const std::string& text, const std::string& sou
 }
 
 std::vector<Corner> readCorners(const std::string& path) {
-  std::ifstream stream(path);
-  if (!stream) throw std::runtime_error(path + ": cannot read the corners");
-  std::ostringstream text;
-  text << stream.rdbuf();
-  return parseCorners(text.str(), path);
+  return parseCorners(readFile(path, "the corners"), path);
 }
 
 }  // namespace emcasc::chr

@@ -1,7 +1,6 @@
 #include "deck.hpp"
+#include "text.hpp"
 
-#include <algorithm>
-#include <cctype>
 #include <cstdio>
 #include <set>
 #include <sstream>
@@ -11,27 +10,11 @@ namespace emcasc::chr {
 
 namespace {
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
-
-std::string upper(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::toupper(c); });
-  return text;
-}
-
 std::string source(const std::string& pin) { return "v" + lower(pin); }
 
 // A constant level through the pulse source, which the transients alter later.
 std::string holdAt(const std::string& pin, double level) {
-  return "alter @" + source(pin) + "[pulse] = [ " + number(level) + " " + number(level) + " 0 1e-12 1e-12 1e-09 2e-09 ]\n";
+  return "alter @" + source(pin) + "[pulse] = [ " + deckNumber(level) + " " + deckNumber(level) + " 0 1e-12 1e-12 1e-09 2e-09 ]\n";
 }
 
 }  // namespace
@@ -83,14 +66,14 @@ std::string deckHeader(const Plan& plan, const std::string& netlistPath, const s
   if (card.kind == CellKind::Flop) deck << ", clock " << edgeName(plan.clockEdge);
   deck << "\n";
   deck << ".lib \"" << modelLibrary << "\" " << corner.process << "\n";
-  deck << ".temp " << number(corner.temp) << "\n";
-  deck << ".param vdd=" << number(vdd) << "\n";
+  deck << ".temp " << deckNumber(corner.temp) << "\n";
+  deck << ".param vdd=" << deckNumber(vdd) << "\n";
   deck << ".include \"" << netlistPath << "\"\n\n";
 
   // SUPPLIES
   for (const auto& supply : card.supplies) {
     bool high = supply.type == "primary_power" || supply.type == "nwell";
-    deck << source(supply.name) << " " << lower(supply.name) << " 0 " << number(high ? vdd : 0) << "\n";
+    deck << source(supply.name) << " " << lower(supply.name) << " 0 " << deckNumber(high ? vdd : 0) << "\n";
   }
 
   // INPUTS, LOADS AND THE CELL
@@ -104,7 +87,7 @@ std::string deckHeader(const Plan& plan, const std::string& netlistPath, const s
     }
   }
   double statedLoad = card.isTimed() ? card.stated.loadPf * 1e-12 : 1e-15;
-  for (const auto& output : card.outputs()) deck << "c" << lower(output) << " " << lower(output) << " 0 " << number(statedLoad) << "\n";
+  for (const auto& output : card.outputs()) deck << "c" << lower(output) << " " << lower(output) << " 0 " << deckNumber(statedLoad) << "\n";
   if (card.kind == CellKind::Flop) {
     // The searches' test current on the output, off until they turn it on.
     deck << "i" << lower(card.flop.output) << " " << lower(card.flop.output) << " 0 pwl(";
@@ -148,19 +131,19 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
     std::size_t slews = card.grid.slewNs.size();
     std::size_t loads = card.grid.loadPf.size();
     deck << "\ncompose ramps values";
-    for (std::size_t i = 0; i < slews; ++i) deck << " " << number(plan.windows(i, 0).ramp);
+    for (std::size_t i = 0; i < slews; ++i) deck << " " << deckNumber(plan.windows(i, 0).ramp);
     deck << "\ncompose loads values";
-    for (double load : card.grid.loadPf) deck << " " << number(load * 1e-12);
+    for (double load : card.grid.loadPf) deck << " " << deckNumber(load * 1e-12);
     deck << "\ncompose holds values";
     for (std::size_t j = 0; j < loads; ++j) {
       Windows windows = plan.windows(0, j);
-      deck << " " << number(windows.riseEnd - windows.riseStart - windows.ramp);
+      deck << " " << deckNumber(windows.riseEnd - windows.riseStart - windows.ramp);
     }
     deck << "\n";
   }
-  const std::string half = number(vdd * 0.5);
-  const std::string low = number(vdd * 0.2);
-  const std::string high = number(vdd * 0.8);
+  const std::string half = deckNumber(vdd * 0.5);
+  const std::string low = deckNumber(vdd * 0.2);
+  const std::string high = deckNumber(vdd * 0.8);
   for (std::size_t arc = 0; arc < plan.variants.size(); ++arc) {
     const ArcVariant& variant = plan.variants[arc];
     const std::string in = lower(variant.input);
@@ -170,7 +153,7 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
     deck << "\n";
     for (const auto& [pin, value] : variant.side) deck << holdAt(pin, value ? vdd : 0);
     for (const auto& output : card.outputs())
-      if (output != variant.output) deck << "alter c" << lower(output) << " = " << number(statedLoad) << "\n";
+      if (output != variant.output) deck << "alter c" << lower(output) << " = " << deckNumber(statedLoad) << "\n";
     deck << "let i = 0\n"
          << "while i < " << card.grid.slewNs.size() << "\n"
          << "  let j = 0\n"
@@ -178,16 +161,16 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
          << "    let ramp = ramps[i]\n"
          << "    let load = loads[j]\n"
          << "    let hold = holds[j]\n"
-         << "    let rise_start = " << number(rampStartNs * 1e-9) << "\n"
+         << "    let rise_start = " << deckNumber(rampStartNs * 1e-9) << "\n"
          << "    let rise_end = rise_start + ramp + hold\n"
          << "    let fall_end = rise_end + ramp + hold\n"
          << "    let stop = fall_end + 1e-12\n"
-         << "    let step = " << number(maxStepNs * 1e-9) << "\n"
+         << "    let step = " << deckNumber(maxStepNs * 1e-9) << "\n"
          << "    alter c" << out << " = $&load\n"
-         << "    alter @" << source(variant.input) << "[pulse] = [ 0 " << number(vdd)
+         << "    alter @" << source(variant.input) << "[pulse] = [ 0 " << deckNumber(vdd)
          << " $&rise_start $&ramp $&ramp $&hold 1 ]\n";
     if (!variant.partner.empty())
-      deck << "    alter @" << source(variant.partner) << "[pulse] = [ " << number(vdd)
+      deck << "    alter @" << source(variant.partner) << "[pulse] = [ " << deckNumber(vdd)
            << " 0 $&rise_start $&ramp $&ramp $&hold 1 ]\n";
     deck << "    tran $&step $&stop 0 $&step\n";
     for (const char* edge : {"r", "f"}) {

@@ -8,16 +8,11 @@
 
 #include "deck.hpp"
 #include "model.hpp"
+#include "text.hpp"
 
 namespace emcasc::chr {
 
 namespace {
-
-std::string number(double value) {
-  char text[32];
-  std::snprintf(text, sizeof text, "%.9g", value);
-  return text;
-}
 
 // A PWL of flopPwlPoints from times (ngspice expressions or numbers) and levels, padded after
 // the end, so that every alter keeps the length the source was made with.
@@ -34,8 +29,8 @@ class FlopDeck {
  public:
   FlopDeck(const Plan& plan) : plan_(plan), card_(plan.card), vdd_(plan.corner.vdd) {
     rising_ = plan.clockEdge == Edge::Rise;
-    low_ = rising_ ? "0" : number(vdd_);   // the clock before the measured edge
-    high_ = rising_ ? number(vdd_) : "0";
+    low_ = rising_ ? "0" : deckNumber(vdd_);   // the clock before the measured edge
+    high_ = rising_ ? deckNumber(vdd_) : "0";
     measuredEdge_ = rising_ ? "rise=1" : "fall=1";
     clock_ = "v(" + lower(card_.flop.clock) + ")";
     data_ = "v(" + lower(card_.flop.data) + ")";
@@ -63,11 +58,6 @@ class FlopDeck {
   std::string low_, high_, measuredEdge_, clock_, data_, output_, power_, nwell_;
   std::ostringstream out_;
 
-  static std::string lower(std::string text) {
-    for (auto& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-    return text;
-  }
-
   std::string clockSource() const { return "v" + lower(card_.flop.clock); }
   std::string dataSource() const { return "v" + lower(card_.flop.data); }
 
@@ -76,13 +66,13 @@ class FlopDeck {
   void declare() {
     const auto& slews = card_.grid.slewNs;
     out_ << "compose ramps values";
-    for (double slew : slews) out_ << " " << number(slew / slewShare * 1e-9);
+    for (double slew : slews) out_ << " " << deckNumber(slew / slewShare * 1e-9);
     out_ << "\ncompose loads values";
-    for (double load : card_.grid.loadPf) out_ << " " << number(load * 1e-12);
+    for (double load : card_.grid.loadPf) out_ << " " << deckNumber(load * 1e-12);
     out_ << "\ncompose holds values";
-    for (double load : card_.grid.loadPf) out_ << " " << number(holdFor(load));
+    for (double load : card_.grid.loadPf) out_ << " " << deckNumber(holdFor(load));
     out_ << "\ncompose cramps values";
-    for (double slew : card_.flop.constraintSlewNs) out_ << " " << number(slew / slewShare * 1e-9);
+    for (double slew : card_.flop.constraintSlewNs) out_ << " " << deckNumber(slew / slewShare * 1e-9);
     out_ << "\n";
     for (const char* name : {"i", "j", "rc", "rd", "hold", "load", "t_p1", "t_p1e", "t_du", "t_due",
                              "t_m1", "t_m1e", "t_n", "t_ne", "t_dw", "t_dwe", "t_m2", "t_m2e", "t_end", "stop",
@@ -104,7 +94,7 @@ class FlopDeck {
   // Times of the transient from rc, rd, hold (after edges that move Q) and quiet, as flopTimes
   // gives them.
   void timeline() {
-    out_ << "let t_p1 = " << number(rampStartNs * 1e-9) << "\n"
+    out_ << "let t_p1 = " << deckNumber(rampStartNs * 1e-9) << "\n"
          << "let t_p1e = t_p1 + rc\n"
          << "let t_du = t_p1 + rc + hold\n"
          << "let t_due = t_du + rd\n"
@@ -137,12 +127,12 @@ class FlopDeck {
 
   // D rises at t_du and falls at t_dw.
   void dataPulse() {
-    const std::string v = number(vdd_);
+    const std::string v = deckNumber(vdd_);
     out_ << pwl(dataSource(), {{"0", "0"}, {"$&t_du", "0"}, {"$&t_due", v}, {"$&t_dw", v}, {"$&t_dwe", "0"}});
   }
 
   void transient(double stepNs = maxStepNs) {
-    out_ << "tran " << number(stepNs * 1e-9) << " $&stop 0 " << number(stepNs * 1e-9) << "\n";
+    out_ << "tran " << deckNumber(stepNs * 1e-9) << " $&stop 0 " << deckNumber(stepNs * 1e-9) << "\n";
   }
 
   std::string supplyCharge(const std::string& name, const std::string& from, const std::string& to) {
@@ -155,19 +145,19 @@ class FlopDeck {
   void leakage() {
     if (plan_.leakage.empty()) return;
     out_ << "\n* LEAKAGE, each state just stored by a clock edge\n";
-    out_ << "alter c" << lower(card_.flop.output) << " = " << number(card_.stated.loadPf * 1e-12) << "\n";
+    out_ << "alter c" << lower(card_.flop.output) << " = " << deckNumber(card_.stated.loadPf * 1e-12) << "\n";
     const double ramp = card_.stated.slewNs / slewShare * 1e-9;
     for (std::size_t state = 0; state < plan_.leakage.size(); ++state) {
       bool clock = plan_.leakage[state].inputs.at(card_.flop.clock);
       bool data = plan_.leakage[state].inputs.at(card_.flop.data);
-      std::string before = clock ? "0" : number(vdd_);
-      std::string after = clock ? number(vdd_) : "0";
-      std::string level = data ? number(vdd_) : "0";
+      std::string before = clock ? "0" : deckNumber(vdd_);
+      std::string after = clock ? deckNumber(vdd_) : "0";
+      std::string level = data ? deckNumber(vdd_) : "0";
       out_ << "let t_end = 5e-09\n";
       pads();
-      out_ << pwl(clockSource(), {{"0", before}, {"1e-09", before}, {number(1e-9 + ramp), after}});
+      out_ << pwl(clockSource(), {{"0", before}, {"1e-09", before}, {deckNumber(1e-9 + ramp), after}});
       out_ << pwl(dataSource(), {{"0", level}});
-      out_ << "tran " << number(maxStepNs * 1e-9) << " 5e-09 0 " << number(maxStepNs * 1e-9) << "\n";
+      out_ << "tran " << deckNumber(maxStepNs * 1e-9) << " 5e-09 0 " << deckNumber(maxStepNs * 1e-9) << "\n";
       out_ << "let supply = " << power_ << (nwell_.empty() ? "" : " + " + nwell_) << "\n";
       out_ << "meas tran leak avg supply from=4e-09 to=5e-09\n";
       out_ << "meas tran level find " << output_ << " at=5e-09\n";
@@ -178,12 +168,12 @@ class FlopDeck {
   }
 
   void tables() {
-    const std::string half = number(vdd_ / 2), low = number(vdd_ * 0.2), high = number(vdd_ * 0.8);
+    const std::string half = deckNumber(vdd_ / 2), low = deckNumber(vdd_ * 0.2), high = deckNumber(vdd_ * 0.8);
     out_ << "\n* CLOCK-TO-Q TABLES\n";
     out_ << "let i = 0\nwhile i lt " << card_.grid.slewNs.size() << "\n  let j = 0\n  while j lt "
          << card_.grid.loadPf.size() << "\n";
-    out_ << "let rc = ramps[i]\nlet rd = " << number(card_.stated.slewNs / slewShare * 1e-9)
-         << "\nlet hold = holds[j]\nlet quiet = " << number(quietNs * 1e-9) << "\nlet nwin = quiet\nlet load = loads[j]\n";
+    out_ << "let rc = ramps[i]\nlet rd = " << deckNumber(card_.stated.slewNs / slewShare * 1e-9)
+         << "\nlet hold = holds[j]\nlet quiet = " << deckNumber(quietNs * 1e-9) << "\nlet nwin = quiet\nlet load = loads[j]\n";
     timeline();
     out_ << "alter c" << lower(card_.flop.output) << " = $&load\n";
     clockCycle();
@@ -222,11 +212,11 @@ class FlopDeck {
 
   // The test current: it pulls Q down after the edge storing 1 and up after the edge storing 0.
   void pullOn() {
-    const std::string on = number(testCurrentA), off = "0", reverse = number(-testCurrentA);
-    out_ << "let u1 = t_m1mid + " << number(testDelayNs * 1e-9) << "\nlet u1e = u1 + 1e-11\n"
-         << "let u2 = u1 + " << number(testLengthNs * 1e-9) << "\nlet u2e = u2 + 1e-11\n"
-         << "let u3 = t_m2mid + " << number(testDelayNs * 1e-9) << "\nlet u3e = u3 + 1e-11\n"
-         << "let u4 = u3 + " << number(testLengthNs * 1e-9) << "\nlet u4e = u4 + 1e-11\n";
+    const std::string on = deckNumber(testCurrentA), off = "0", reverse = deckNumber(-testCurrentA);
+    out_ << "let u1 = t_m1mid + " << deckNumber(testDelayNs * 1e-9) << "\nlet u1e = u1 + 1e-11\n"
+         << "let u2 = u1 + " << deckNumber(testLengthNs * 1e-9) << "\nlet u2e = u2 + 1e-11\n"
+         << "let u3 = t_m2mid + " << deckNumber(testDelayNs * 1e-9) << "\nlet u3e = u3 + 1e-11\n"
+         << "let u4 = u3 + " << deckNumber(testLengthNs * 1e-9) << "\nlet u4e = u4 + 1e-11\n";
     out_ << pwl(currentSource(), {{"0", off}, {"$&u1", off}, {"$&u1e", on}, {"$&u2", on}, {"$&u2e", off},
                                   {"$&u3", off}, {"$&u3e", reverse}, {"$&u4", reverse}, {"$&u4e", off}});
   }
@@ -239,7 +229,7 @@ class FlopDeck {
   // Where Q switches it must cross 50% within the push-out; where it already holds the bit
   // (same) it must not leave its rail; either way it must hold against the test current.
   void searchTransient(bool setup, bool same, const std::string& what) {
-    const std::string v = number(vdd_);
+    const std::string v = deckNumber(vdd_);
     pullOn();
     if (setup && !same) {
       // D's 50% point reaches the measured edge's 50% point a1 or a2 before it.
@@ -271,9 +261,9 @@ class FlopDeck {
       // that stores 0 again.
       out_ << "let x1 = t_m1mid - a1 - rd / 2\nlet x1e = x1 + rd\n"
            << "let y1 = t_n - quiet\nlet y1e = y1 + rd\n"
-           << "let y2 = t_ne + " << number(quietNs * 1e-9) << "\nlet y2e = y2 + rd\n"
+           << "let y2 = t_ne + " << deckNumber(quietNs * 1e-9) << "\nlet y2e = y2 + rd\n"
            << "let x3 = t_m2mid - a2 - rd / 2\nlet x3e = x3 + rd\n"
-           << "let z1 = t_p1e + " << number(quietNs * 1e-9) << "\nlet z1e = z1 + rd\n"
+           << "let z1 = t_p1e + " << deckNumber(quietNs * 1e-9) << "\nlet z1e = z1 + rd\n"
            << "let bad = (x1 lt z1e) or (x1e gt y1) or (y1 lt u2e) or (x3 lt y2e) or (x3e gt t_end)\n";
       out_ << pwl(dataSource(), {{"0", v},
                                  {"$&z1", v},
@@ -296,7 +286,7 @@ class FlopDeck {
     }
     out_ << "if bad\n  echo \"emchar error " << what << ": an offset left the transient\"\nend\n";
     transient(searchStepNs);
-    const std::string high = number(vdd_ * (1 - levelShare)), low = number(vdd_ * levelShare);
+    const std::string high = deckNumber(vdd_ * (1 - levelShare)), low = deckNumber(vdd_ * levelShare);
     out_ << "meas tran qp1 find " << output_ << " at=$&u2\n"
          << "meas tran qp2 find " << output_ << " at=$&u4\n";
     if (same) {
@@ -305,14 +295,14 @@ class FlopDeck {
            << "let p1 = (qlo1 gt " << high << ") and (qp1 gt " << high << ")\n"
            << "let p2 = (qhi2 lt " << low << ") and (qp2 lt " << low << ")\n";
     } else {
-      out_ << "let tq1 = t_m1mid + " << number(1 + pushOut) << " * ref1\n"
-           << "let tq2 = t_m2mid + " << number(1 + pushOut) << " * ref2\n"
+      out_ << "let tq1 = t_m1mid + " << deckNumber(1 + pushOut) << " * ref1\n"
+           << "let tq2 = t_m2mid + " << deckNumber(1 + pushOut) << " * ref2\n"
            << "meas tran qa1 find " << output_ << " at=$&tq1\n"
            << "meas tran qe1 find " << output_ << " at=$&t_n\n"
            << "meas tran qa2 find " << output_ << " at=$&tq2\n"
            << "meas tran qe2 find " << output_ << " at=$&t_end\n"
-           << "let p1 = (qa1 gt " << number(vdd_ / 2) << ") and (qe1 gt " << high << ") and (qp1 gt " << high << ")\n"
-           << "let p2 = (qa2 lt " << number(vdd_ / 2) << ") and (qe2 lt " << low << ") and (qp2 lt " << low << ")\n";
+           << "let p1 = (qa1 gt " << deckNumber(vdd_ / 2) << ") and (qe1 gt " << high << ") and (qp1 gt " << high << ")\n"
+           << "let p2 = (qa2 lt " << deckNumber(vdd_ / 2) << ") and (qe2 lt " << low << ") and (qp2 lt " << low << ")\n";
     }
     out_ << "destroy all\n";
   }
@@ -323,8 +313,8 @@ class FlopDeck {
   // With a floor, no offset goes below it, and a side that passes at the floor ends there.
   void bisect(const std::string& start1, const std::string& start2, double widthNs, const std::string& what,
               const std::function<void()>& run, const std::string& floor = "") {
-    const std::string res = number(searchResolutionNs * 1e-9);
-    out_ << "let w1 = " << number(widthNs * 1e-9) << "\nlet w2 = w1\n"
+    const std::string res = deckNumber(searchResolutionNs * 1e-9);
+    out_ << "let w1 = " << deckNumber(widthNs * 1e-9) << "\nlet w2 = w1\n"
          << "let lo1 = " << start1 << " - w1\nlet hi1 = " << start1 << " + w1\n"
          << "let lo2 = " << start2 << " - w2\nlet hi2 = " << start2 << " + w2\n"
          << "let fixed1 = 0\nlet fixed2 = 0\n";
@@ -384,8 +374,8 @@ class FlopDeck {
   void search(bool setup, bool same, std::size_t ci, std::size_t di) {
     const std::string kind = same ? (setup ? "a" : "b") : (setup ? "s" : "h");
     const std::string what = std::string(setup ? "setup" : "hold") + (same ? " (Q already stored)" : "") +
-                             " search at clock slew " + number(card_.flop.constraintSlewNs[ci]) + " ns, data slew " +
-                             number(card_.flop.constraintSlewNs[di]) + " ns";
+                             " search at clock slew " + deckNumber(card_.flop.constraintSlewNs[ci]) + " ns, data slew " +
+                             deckNumber(card_.flop.constraintSlewNs[di]) + " ns";
     const bool first = ci == 0 && di == 0;
     const std::string start1 = first ? "0" : (di == 0 ? "row_" + kind + "1" : "last_" + kind + "1");
     const std::string start2 = first ? "0" : (di == 0 ? "row_" + kind + "2" : "last_" + kind + "2");
@@ -406,9 +396,9 @@ class FlopDeck {
   // the test current. A wide pulse then stores 1 whatever a1 did, D falls, a pulse of a2 stores
   // 0, D rises, and the latch must hold 0.
   void pulseTransient(const std::string& what) {
-    const std::string v = number(vdd_);
-    const std::string gap = number(quietNs * 1e-9);
-    out_ << "let t_p1 = " << number(rampStartNs * 1e-9) << "\nlet t_p1e = t_p1 + rc\n"
+    const std::string v = deckNumber(vdd_);
+    const std::string gap = deckNumber(quietNs * 1e-9);
+    out_ << "let t_p1 = " << deckNumber(rampStartNs * 1e-9) << "\nlet t_p1e = t_p1 + rc\n"
          << "let t_q = t_p1 + rc + hold\nlet t_qe = t_q + rc\n"
          << "let t_du = t_q + rc + quiet\nlet t_due = t_du + rd\n"
          << "let x1 = t_du + rd + quiet\nlet x1e = x1 + rc\n"
@@ -416,7 +406,7 @@ class FlopDeck {
          << "let z1 = y1e + " << gap << "\nlet z1e = z1 + rd\n"
          << "let r1 = y1 + rc + hold\nlet r1e = r1 + rd\n"
          << "let o1 = r1 + rd + quiet\nlet o1e = o1 + rc\n"
-         << "let c1 = o1 + rc + " << number(presetPulseNs * 1e-9) << "\nlet c1e = c1 + rc\n"
+         << "let c1 = o1 + rc + " << deckNumber(presetPulseNs * 1e-9) << "\nlet c1e = c1 + rc\n"
          << "let f1 = c1 + rc + quiet\nlet f1e = f1 + rd\n"
          << "let x3 = f1 + rd + quiet\nlet x3e = x3 + rc\n"
          << "let y2 = x3 + a2\nlet y2e = y2 + rc\nlet t_m2mid = y2 + rc / 2\n"
@@ -437,8 +427,8 @@ class FlopDeck {
     transient(searchStepNs);
     out_ << "meas tran qp1 find " << output_ << " at=$&u2\n"
          << "meas tran qp2 find " << output_ << " at=$&u4\n"
-         << "let p1 = qp1 gt " << number(vdd_ * (1 - levelShare)) << "\n"
-         << "let p2 = qp2 lt " << number(vdd_ * levelShare) << "\n"
+         << "let p1 = qp1 gt " << deckNumber(vdd_ * (1 - levelShare)) << "\n"
+         << "let p2 = qp2 lt " << deckNumber(vdd_ * levelShare) << "\n"
          << "destroy all\n";
   }
 
@@ -448,17 +438,17 @@ class FlopDeck {
     const std::string what = std::string("pulse-width search of the ") + (rising_ ? "low" : "high") + " clock phase";
     const double settle = std::max(holdFor(card_.stated.loadPf), (testDelayNs + testLengthNs + quietNs) * 1e-9);
     out_ << "\n* PULSE WIDTH\n"
-         << "let rc = cramps[0]\nlet rd = cramps[0]\nlet hold = " << number(settle + searchMarginNs * 1e-9)
-         << "\nlet quiet = " << number((quietNs + searchMarginNs) * 1e-9) << "\n";
+         << "let rc = cramps[0]\nlet rd = cramps[0]\nlet hold = " << deckNumber(settle + searchMarginNs * 1e-9)
+         << "\nlet quiet = " << deckNumber((quietNs + searchMarginNs) * 1e-9) << "\n";
     // A pulse narrower than its ramps does not reach the rails, so the search floor is the ramp.
     out_ << "let floor = rc + 1e-12\n";
-    bisect(number(pulseStartNs * 1e-9), number(pulseStartNs * 1e-9), searchFarNs, what, [&] { pulseTransient(what); },
+    bisect(deckNumber(pulseStartNs * 1e-9), deckNumber(pulseStartNs * 1e-9), searchFarNs, what, [&] { pulseTransient(what); },
            "floor");
     out_ << "echo \"emchar w 1 $&hi1\"\necho \"emchar w 0 $&hi2\"\n";
   }
 
   void searches() {
-    const std::string half = number(vdd_ / 2);
+    const std::string half = deckNumber(vdd_ / 2);
     out_ << "\n* SETUP AND HOLD\n";
     std::size_t count = card_.flop.constraintSlewNs.size();
     for (std::size_t ci = 0; ci < count; ++ci)
@@ -468,11 +458,11 @@ class FlopDeck {
         // data hold the largest offsets the searches move them by.
         const double settle = std::max(holdFor(card_.stated.loadPf), (testDelayNs + testLengthNs + quietNs) * 1e-9);
         out_ << "let rc = cramps[" << ci << "]\nlet rd = cramps[" << di << "]\nlet hold = "
-             << number(settle + searchMarginNs * 1e-9) << "\nlet quiet = "
-             << number((quietNs + searchMarginNs) * 1e-9) << "\nlet nwin = quiet\n";
+             << deckNumber(settle + searchMarginNs * 1e-9) << "\nlet quiet = "
+             << deckNumber((quietNs + searchMarginNs) * 1e-9) << "\nlet nwin = quiet\n";
         timeline();
         pullOff();
-        if (ci == 0 && di == 0) out_ << "alter c" << lower(card_.flop.output) << " = " << number(card_.stated.loadPf * 1e-12) << "\n";
+        if (ci == 0 && di == 0) out_ << "alter c" << lower(card_.flop.output) << " = " << deckNumber(card_.stated.loadPf * 1e-12) << "\n";
         clockCycle();
         dataPulse();
         transient();

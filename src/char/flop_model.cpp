@@ -5,16 +5,11 @@
 #include <stdexcept>
 
 #include "model.hpp"
+#include "text.hpp"
 
 namespace emcasc::chr {
 
 namespace {
-
-std::string text(double value) {
-  std::ostringstream stream;
-  stream << value;
-  return stream.str();
-}
 
 class Reader {
  public:
@@ -34,8 +29,8 @@ class Reader {
     double value = get(key);
     double rail = high ? vdd : 0;
     if (std::fabs(value - rail) > share * vdd)
-      throw std::runtime_error(where_ + plan_.describe(key) + " is " + text(value) + " V, not within " +
-                               text(share * 100) + "% of vdd of " + text(rail) + " V");
+      throw std::runtime_error(where_ + plan_.describe(key) + " is " + plainNumber(value) + " V, not within " +
+                               plainNumber(share * 100) + "% of vdd of " + plainNumber(rail) + " V");
   }
 
   const std::string& where() const { return where_; }

@@ -1,4 +1,5 @@
 #include "model.hpp"
+#include "text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -25,12 +26,6 @@ bool filled(const Table& table) {
     for (double value : row)
       if (std::isnan(value)) return false;
   return true;
-}
-
-std::string text(double value) {
-  std::ostringstream stream;
-  stream << value;
-  return stream.str();
 }
 
 }  // namespace
@@ -90,8 +85,8 @@ CellModel buildModel(const Plan& plan, const Measures& measures, double areaUm2)
       double level = get(prefix + " o " + output);
       double rail = value ? vdd : 0;
       if (std::fabs(level - rail) > levelShare * vdd)
-        throw std::runtime_error(where + plan.describe(prefix + " o " + output) + " is " + text(level) + " V, not within " +
-                                 text(levelShare * 100) + "% of vdd of " + text(rail) + " V");
+        throw std::runtime_error(where + plan.describe(prefix + " o " + output) + " is " + plainNumber(level) + " V, not within " +
+                                 plainNumber(levelShare * 100) + "% of vdd of " + plainNumber(rail) + " V");
     }
     double watts = -vdd * get(prefix + " i");
     leakageWatts.push_back(watts);
@@ -129,9 +124,9 @@ CellModel buildModel(const Plan& plan, const Measures& measures, double areaUm2)
           double settled = get(pointKey(variant, i, j, edge, 'v'));
           double rail = outputRises ? vdd : 0;
           if (std::fabs(settled - rail) > settleShare * vdd)
-            throw std::runtime_error(where + plan.describe(pointKey(variant, i, j, edge, 'v')) + " is " + text(settled) +
-                                     " V at the window's end, not within " + text(settleShare * 100) + "% of vdd of " +
-                                     text(rail) + " V");
+            throw std::runtime_error(where + plan.describe(pointKey(variant, i, j, edge, 'v')) + " is " + plainNumber(settled) +
+                                     " V at the window's end, not within " + plainNumber(settleShare * 100) + "% of vdd of " +
+                                     plainNumber(rail) + " V");
           double delay = get(pointKey(variant, i, j, edge, 'd')) * 1e9;
           double slew = get(pointKey(variant, i, j, edge, 's')) * 1e9;
           if (!(slew > 0))

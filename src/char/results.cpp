@@ -1,7 +1,7 @@
 #include "results.hpp"
 
-#include <algorithm>
-#include <cctype>
+#include "text.hpp"
+
 #include <cmath>
 #include <cstdlib>
 #include <set>
@@ -11,11 +11,6 @@
 namespace emcasc::chr {
 
 namespace {
-
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-  return text;
-}
 
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 

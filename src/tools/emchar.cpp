@@ -17,6 +17,7 @@
 #include "../char/plan.hpp"
 #include "../char/results.hpp"
 #include "../char/runner.hpp"
+#include "../char/text.hpp"
 #include "../char/writers.hpp"
 
 namespace fs = std::filesystem;
@@ -31,14 +32,6 @@ const char* usage =
     "OUT/verilog/CELL.v and OUT/datasheets/CELL.md. Decks and logs go to OUT/char/CORNER/CELL.\n";
 
 const std::string generatorName = "emchar (src/tools/emchar.cpp)";
-
-std::string readText(const fs::path& path, const std::string& what) {
-  std::ifstream stream(path);
-  if (!stream) throw std::runtime_error("cannot read " + what + " " + path.string());
-  std::ostringstream text;
-  text << stream.rdbuf();
-  return text.str();
-}
 
 // Written beside the target and renamed, so a failed run leaves no half file.
 void writeText(const fs::path& path, const std::string& text) {
@@ -127,10 +120,10 @@ int main(int argc, char** argv) {
     std::map<std::string, std::vector<std::string>> decks;  // job labels of each cell at a corner
     for (const auto& card : cards) {
       fs::path lef = fs::path(options.lef) / (card.name + ".lef");
-      areas[card.name] = lefArea(readText(lef, "the LEF"), card.name);
+      areas[card.name] = lefArea(readFile(lef.string(), "the LEF"), card.name);
       if (!card.hasLogic()) continue;
       fs::path netlist = fs::absolute(fs::path(options.netlists) / (card.name + ".spice"));
-      std::vector<std::string> ports = subcktPorts(readText(netlist, "the netlist"), card.name);
+      std::vector<std::string> ports = subcktPorts(readFile(netlist.string(), "the netlist"), card.name);
       for (const auto& corner : corners) {
         std::vector<Plan> cornerPlans =
             card.kind == CellKind::Flop ? makeFlopPlans(card, corner) : std::vector<Plan>{makePlan(card, corner)};
@@ -168,7 +161,7 @@ int main(int argc, char** argv) {
         if (job.status != 0)
           throw std::runtime_error(job.label + ": ngspice exited with status " + std::to_string(job.status) +
                                    " (see " + job.folder + "/run.log)");
-        measured[job.label] = readMeasures(plan, readText(fs::path(job.folder) / "run.log", "the log"));
+        measured[job.label] = readMeasures(plan, readFile((fs::path(job.folder) / "run.log").string(), "the log"));
 
         // A cell at a corner is built once all its decks are in.
         const std::string key = plan.card.name + " at " + plan.corner.name;
