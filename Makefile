@@ -7,7 +7,7 @@ CMAKE_DIR = build/cmake
 CELLS = $(shell $(CMAKE_DIR)/emgen --list)
 CONFIG = signoff/emcasc.toml
 MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
-LOGIC_CELLS = $(basename $(notdir $(shell grep -l -E '^kind = "(combinational|tie)"' cells/*.toml)))
+LOGIC_CELLS = $(basename $(notdir $(shell grep -l -E '^kind = "(combinational|tie|flop)"' cells/*.toml)))
 
 .PHONY: all build views lib copy-views cycle unit block xor outline signoff check pending clean
 
