@@ -221,8 +221,8 @@ argument tt for one corner), pinned to two processors. Each run is one emchar ca
   netlist's stored 0 falls too slowly at ss for the output slew to reach 20% of vdd within its
   window (the weak zero that review:detff_weak_zero records), and emchar named the measure and
   wrote no Liberty.
-- With the amended searches (the test current, both prior values of Q and the pulse widths),
-  the tt corner alone took 9 min 28 s of wall time and 18 min 17 s of processor time, and its
+- With the amended searches of commit c409e33 (the test current, both prior values of Q and
+  the pulse widths), the tt corner alone took 9 min 28 s of wall time and 18 min 17 s of processor time, and its
   two decks ran 457 and 464 transients. OpenSTA read its Liberty with no warning, Yosys read its
   Liberty, and Icarus Verilog ran the model through both clock edges. Yosys has no $width rule
   and stopped on the Verilog model's, so the writer now keeps them from Yosys, and Yosys read

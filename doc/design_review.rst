@@ -450,9 +450,9 @@ deck's formulas, and ran its own short ngspice transients on the study netlist a
     was to store 0, so Q stayed at 0 and the second test passed whatever a2 was. In the
     reviewer's rising-edge runs, a1 = a2 = 44 ps gave qp1 = -0.090 V and qp2 = 0.011 V, so the
     lower end of the search passed on the bit-0 side, moved below the clock's ramp and stopped
-    the deck. A 1 ns pulse with D high now stores 1 between the two tests. The rising-edge deck's
-    pulse section then found 85 ps for 1 and 126 ps for 0, and the falling-edge deck's 45 ps and
-    136 ps.
+    the deck. A 1 ns pulse with D high now stores 1 between the two tests. In the study run of
+    commit c409e33 at tt, the rising-edge deck found 85 ps for 1 and 126 ps for 0, and the
+    falling-edge deck 45 ps and 136 ps.
 34. The search started 256 ps either side of 0.3 ns, 2.3 ps above the ramp of the fastest
     constraint slew (41.7 ps), and widening the lower end below the ramp stopped the run. The
     ramp plus 1 ps is now the floor of the search, and a bit that passes at the floor ends there.
