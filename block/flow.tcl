@@ -27,7 +27,7 @@ if {$step == "place"} {
   # li1 pin crossing of the cells lies on the tracks.
   set site_width 0.46
   set row_height 2.38
-  set core_sites 44
+  set core_sites 52
   set core_rows 4
   set margin_x [expr {6 * $site_width}]
   set margin_y $row_height

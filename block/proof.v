@@ -1,9 +1,11 @@
-// Inverter chains and inverters tied by em_conb_1, laid out with every Emcasc row cell.
+// Inverter chains, inverters tied by em_conb_1 and a dual-rail XOR into a DCVS multiplexer, laid out with every Emcasc row cell.
 module em_proof (
   input  wire [3:0] a,
   output wire [3:0] y,
   output wire [1:0] high,
-  output wire [1:0] low
+  output wire [1:0] low,
+  output wire       pick,
+  output wire       pick_n
 );
 
   wire [3:0] stage0, stage1, stage2, stage3, stage4;
@@ -45,5 +47,18 @@ module em_proof (
   em_inv_1 high_1 (.A(tie_low),  .Y(high[1]));
   em_inv_1 low_0  (.A(tie_high), .Y(low[0]));
   em_inv_1 low_1  (.A(tie_high), .Y(low[1]));
+
+  // DUAL RAIL
+  // em_inv_1 makes each complement rail, and the XOR feeds the multiplexer on both rails.
+  wire [3:0] a_n;
+  wire parity, parity_n;
+  em_inv_1 rail_0 (.A(a[0]), .Y(a_n[0]));
+  em_inv_1 rail_1 (.A(a[1]), .Y(a_n[1]));
+  em_inv_1 rail_2 (.A(a[2]), .Y(a_n[2]));
+  em_inv_1 rail_3 (.A(a[3]), .Y(a_n[3]));
+
+  em_dcvs_xor2_1 parity_gate (.A(a[0]), .AN(a_n[0]), .B(a[1]), .BN(a_n[1]), .X(parity), .XN(parity_n));
+  em_dcvs_mux2_1 pick_gate (.A0(parity), .A0N(parity_n), .A1(a[2]), .A1N(a_n[2]), .S(a[3]), .SN(a_n[3]),
+                            .X(pick), .XN(pick_n));
 
 endmodule

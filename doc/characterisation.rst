@@ -13,8 +13,9 @@ Cell cards
 
 A card is a TOML file named after its cell, read with toml++. It gives the cell's kind, its
 signal pins, each output's function in Liberty's syntax, its supply pins and their roles,
-complementary input pairs (a DCVS cell's A and A_N), the 7 by 7 table grid and the stated
-point at which the datasheet, the pin capacitance and the Verilog delays are read.
+complementary input pairs (a DCVS cell's A and AN) and at most one complementary output pair,
+the 7 by 7 table grid and the stated point at which the datasheet, the pin capacitance and the
+Verilog delays are read.
 
 ================  ===========================================================================
 Kind              Views
@@ -76,6 +77,54 @@ not within 2% of vdd of its rail at a window's end, or a leakage state whose out
 within 10% of vdd of the function's level stops the run, names the cell, corner and measure,
 and leaves no Liberty file. An interrupt or kill of emchar stops its running decks as well.
 tests/unit/char_test.cpp and tests/checks/test_emchar_cli.py hold each of these.
+
+Paired outputs
+--------------
+
+A DCVS cell drives a complementary pair of outputs (X and XN), which its card lists in `pairs`
+beside the input pairs. The card is refused unless the two functions differ in every input
+state in which each input pair is complementary, and a paired cell has no other output. Its
+grid adds complement_load_pf, three increasing loads for the partner output, and its stated
+point adds complement_load_pf, one of those three. No other card may carry either key.
+
+An output of the pair rises through a cross-coupled pfet that turns on only once the partner has
+fallen, so its rising delay grows with the partner's load. In the trial run below, X of
+em_dcvs_xor2_1 rose from B in 253 ps, 372 ps and 915 ps with XN at 0.5, 10 and 60 fF (0.1 ns
+of slew, X at 10 fF). Each table point of a paired output is therefore a triple of input slew,
+own load and complement load, and in that transient the arc's output carries its own load while
+the partner carries the complement load. Both loads are charged
+within every edge's window, so the window's settling time is 1 ns + 60 ns/pF times the sum of
+the two loads, and both outputs must end within 2% of vdd of their rails. The partner input's
+charge is integrated in the same transient and gives its pin capacitance.
+
+- Delay and slew tables are 7 by 7 by 3 (template emcasc_delay_7x7x3), whose third index,
+  related_out_total_output_net_capacitance, is the load on the partner named by the timing
+  group's related_output_pin. Each entry takes the slowest side state, as in a 2-D table.
+- Energy tables stay 7 by 7 and are taken at the stated complement load, because OpenSTA 3.1.0
+  stops report_power with "Critical 226 ... InternalPower.cc line 166, unsupported table axes"
+  on a power table with a related_out_total_output_net_capacitance axis.
+- An edge's energy is the supplies' energy over its window, less the final state's leakage over
+  the window and less the CV² of the output load that rises, which is the arc's own load when
+  its output rises and the stated complement load when the partner rises. P holds the CV² of
+  both loads.
+- Pin capacitance, the datasheet's figures and the Verilog delays are read at the stated slew,
+  load and complement load, and the datasheet names both outputs' loads beside each figure.
+
+An input's partner switches with it, and in a block the complement usually arrives an inverter
+delay after the true input. Each partner (AN beside A) therefore gets its own timing and
+internal_power groups to both outputs, with its partner's tables and its own sense, which is the
+opposite of the partner's where the arc is unate. The Verilog model gives x unless every input
+pair is complementary.
+
+Note that OpenSTA 3.1.0 reads the third index but looks up delay and slew with the related
+output's load at zero, so it times an output as if its partner were unloaded, extrapolated below
+the first complement load. For em_dcvs_xor2_1's B to X rise at the stated point of the trial run
+below, OpenSTA reported 246.7 ps where the table gives 371.7 ps.
+
+emchar writes two decks for a paired cell at each corner, one for each output (folders X and XN
+under build/char/CORNER/CELL), so that both cores stay busy. Each loads the models once and runs
+its own arcs from its `.control` loop, and leakage runs in the first. Both decks number their
+arcs as the whole cell does, so their measures join into one model.
 
 Flip-flops
 ----------
@@ -236,3 +285,24 @@ resistance, and with em_detff_dcvs_1 at about 1.4 times the devices the two flip
 about 45 minutes, against the plan's 12 minutes for all 12 cells. The row budget:characterisation
 stays on signoff/pending until em_detff_1's own decks are timed and the characterisation fits
 the CI budget.
+
+The DCVS cells are not drawn either. Their tt decks were run on 2026-12-20 from the schematics
+(cells/em_dcvs_xor2_1.cdl and cells/em_dcvs_mux2_1.cdl given as the netlists, so no wire
+resistance), one emchar call for each cell with --jobs 2, not pinned. During the em_dcvs_xor2_1
+run three other ngspice processes shared the machine's eight processors. OpenSTA read each
+Liberty with no warning and Yosys read it.
+
+=============================================  ==========  ==========
+Deck at tt                                     Transients  Wall time
+=============================================  ==========  ==========
+em_dcvs_xor2_1, X (and 4 leakage states)       588         227.5 s
+em_dcvs_xor2_1, XN                             588         231.5 s
+em_dcvs_mux2_1, X (and 8 leakage states)       882         308.7 s
+em_dcvs_mux2_1, XN                             882         307.4 s
+=============================================  ==========  ==========
+
+emchar took 3 min 52 s of wall time and 7 min 36 s of processor time for em_dcvs_xor2_1, and
+5 min 9 s and 10 min 13 s for em_dcvs_mux2_1. Each deck runs 147 transients for each side state
+of its output's arcs (4 for the XOR, 6 for the multiplexer). If ss takes as long as tt, as it
+did for em_detff_1, the two cells come to about 18 minutes on two cores before any cost of
+extracted wire resistance.

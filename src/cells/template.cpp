@@ -6,6 +6,10 @@ using geom::PinDirection;
 using geom::PinUse;
 
 Cell rowCell(const std::string& name, int sites, Implants implants) {
+  return rowCell(name, sites, implants, Template::implantEdge());
+}
+
+Cell rowCell(const std::string& name, int sites, Implants implants, Coord implantEdge) {
   const Coord width = sites * Template::siteWidth;
   const Coord height = Template::rowHeight;
   Cell cell(name, width, height);
@@ -34,7 +38,7 @@ Cell rowCell(const std::string& name, int sites, Implants implants) {
 
   // IMPLANTS
   const Coord overhang = Template::implantOverhang();
-  const Coord edge = Template::implantEdge();
+  const Coord edge = implantEdge;
   if (implants == Implants::Logic) {
     cell.rect("nsdm", {0, -overhang, width, edge});
     cell.rect("psdm", {0, edge, width, height + overhang});

@@ -55,8 +55,10 @@ enum class Implants {
   Tap     // psdm round the p tap, nsdm round the n tap, the rail bands kept as in logic cells
 };
 
-// Outline, rails, n-well and implants of a cell `sites` wide.
+// Outline, rails, n-well and implants of a cell `sites` wide. A logic cell may move its
+// implant edge up, as far as its own p diffusion allows.
 Cell rowCell(const std::string& name, int sites, Implants implants);
+Cell rowCell(const std::string& name, int sites, Implants implants, Coord implantEdge);
 
 // VPB and VNB labels of a cell whose wells are tied by a tap cell.
 void bodyPins(Cell& cell);

@@ -45,7 +45,8 @@ double requireNumber(const toml::table& table, const std::string& key, const std
   return *value;
 }
 
-std::vector<double> requireIncreasing(const toml::table& table, const std::string& key, const std::string& source) {
+std::vector<double> requireIncreasing(const toml::table& table, const std::string& key, std::size_t count,
+                                      const std::string& source) {
   const toml::array* array = table[key].as_array();
   if (!array) fail(source, "grid has no list " + key);
   std::vector<double> values;
@@ -55,7 +56,8 @@ std::vector<double> requireIncreasing(const toml::table& table, const std::strin
     if (!values.empty() && *value <= values.back()) fail(source, "grid." + key + " does not increase");
     values.push_back(*value);
   }
-  if (values.size() != 7) fail(source, "grid." + key + " has " + std::to_string(values.size()) + " values, not 7");
+  if (values.size() != count)
+    fail(source, "grid." + key + " has " + std::to_string(values.size()) + " values, not " + std::to_string(count));
   return values;
 }
 
@@ -72,6 +74,29 @@ void checkKeys(const toml::table& table, const std::set<std::string>& allowed, c
   for (const auto& [key, node] : table) {
     (void)node;
     if (!allowed.count(std::string(key.str()))) fail(source, "unknown key " + where + std::string(key.str()));
+  }
+}
+
+std::string stateText(const std::map<std::string, bool>& state) {
+  std::string text;
+  for (const auto& [name, value] : state) text += (text.empty() ? "" : ", ") + name + " = " + (value ? "1" : "0");
+  return text;
+}
+
+// The two outputs must differ in every state the input pairs allow.
+void checkComplements(const CellCard& card, const std::string& first, const std::string& second,
+                      const std::string& source) {
+  std::vector<std::string> inputs = card.inputs();
+  for (unsigned long code = 0; code < (1ul << inputs.size()); ++code) {
+    std::map<std::string, bool> state;
+    for (std::size_t bit = 0; bit < inputs.size(); ++bit) state[inputs[bit]] = (code >> (inputs.size() - 1 - bit)) & 1u;
+    bool legal = true;
+    for (const auto& [input, partner] : card.pairs) legal = legal && state[input] != state[partner];
+    if (!legal) continue;
+    bool level = card.pin(first).function->evaluate(state);
+    if (level == card.pin(second).function->evaluate(state))
+      fail(source, "outputs " + first + " and " + second + " are paired but are not complements: both are " +
+                       (level ? "1" : "0") + " with " + stateText(state));
   }
 }
 
@@ -118,6 +143,13 @@ std::optional<std::string> CellCard::partner(const std::string& input) const {
     if (first == input) return second;
     if (second == input) return first;
   }
+  return std::nullopt;
+}
+
+std::optional<std::string> CellCard::complement(const std::string& output) const {
+  if (!outputPair) return std::nullopt;
+  if (outputPair->first == output) return outputPair->second;
+  if (outputPair->second == output) return outputPair->first;
   return std::nullopt;
 }
 
@@ -203,24 +235,39 @@ CellCard parseCard(const std::string& text, const std::string& source) {
   if (card.supplyOf("primary_power").empty() || card.supplyOf("primary_ground").empty())
     fail(source, "the card needs a primary_power and a primary_ground supply");
 
-  // COMPLEMENTARY PAIRS
+  // COMPLEMENTARY PAIRS, of inputs and of at most one output pair
   if (const toml::node* pairsNode = root.get("pairs")) {
     const toml::array* pairs = pairsNode->as_array();
     if (!pairs) fail(source, "pairs is not a list");
     std::set<std::string> paired;
+    auto directionOf = [&](const std::string& name) -> std::optional<Direction> {
+      for (const auto& pin : card.pins)
+        if (pin.name == name) return pin.direction;
+      return std::nullopt;
+    };
     for (const toml::node& node : *pairs) {
       const toml::array* pair = node.as_array();
-      if (!pair || pair->size() != 2) fail(source, "each of pairs must hold two input names");
+      if (!pair || pair->size() != 2) fail(source, "each of pairs must hold two pin names");
       auto first = (*pair)[0].value<std::string>();
       auto second = (*pair)[1].value<std::string>();
-      if (!first || !second) fail(source, "each of pairs must hold two input names");
-      for (const std::string& name : {*first, *second}) {
-        bool isInput = false;
-        for (const auto& pin : card.pins) isInput = isInput || (pin.name == name && pin.direction == Direction::Input);
-        if (!isInput) fail(source, "pairs names " + name + ", which is not an input");
-        if (!paired.insert(name).second) fail(source, "input " + name + " is in two pairs");
+      if (!first || !second) fail(source, "each of pairs must hold two pin names");
+      auto firstDirection = directionOf(*first);
+      auto secondDirection = directionOf(*second);
+      if (!firstDirection) fail(source, "pairs names " + *first + ", which is not an input");
+      if (!secondDirection) fail(source, "pairs names " + *second + ", which is not an input");
+      bool outputs = *firstDirection == Direction::Output;
+      if (*secondDirection != *firstDirection)
+        fail(source, "pairs holds [" + *first + ", " + *second + "], and " + *second + ", which is not an " +
+                         (outputs ? "output" : "input") + ", cannot pair with " + (outputs ? "output " : "input ") +
+                         *first);
+      for (const std::string& name : {*first, *second})
+        if (!paired.insert(name).second) fail(source, (outputs ? "output " : "input ") + name + " is in two pairs");
+      if (!outputs) {
+        card.pairs.emplace_back(*first, *second);
+        continue;
       }
-      card.pairs.emplace_back(*first, *second);
+      if (card.outputPair) fail(source, "pairs holds more than one pair of outputs");
+      card.outputPair = std::make_pair(*first, *second);
     }
   }
 
@@ -241,6 +288,13 @@ CellCard parseCard(const std::string& text, const std::string& source) {
         if (!names.count(input) || card.pin(input).direction != Direction::Input)
           fail(source, "the function of " + pin.name + " reads " + input + ", which is not an input");
     }
+  }
+  if (card.outputPair) {
+    if (card.kind != CellKind::Combinational) fail(source, "a " + kind + " cell has no output pair");
+    for (const auto& output : card.outputs())
+      if (!card.complement(output))
+        fail(source, "output " + output + " is outside the output pair, which a paired cell's decks run alone");
+    checkComplements(card, card.outputPair->first, card.outputPair->second, source);
   }
 
   if (card.kind == CellKind::Flop) {
@@ -282,15 +336,25 @@ CellCard parseCard(const std::string& text, const std::string& source) {
   if (timed) {
     if (!grid) fail(source, "the card has no grid table");
     if (!stated) fail(source, "the card has no stated table");
-    checkKeys(*grid, {"slew_ns", "load_pf"}, "grid.", source);
-    checkKeys(*stated, {"slew_ns", "load_pf", "frequency_mhz"}, "stated.", source);
-    card.grid.slewNs = requireIncreasing(*grid, "slew_ns", source);
-    card.grid.loadPf = requireIncreasing(*grid, "load_pf", source);
+    // Only a cell with an output pair loads its outputs' partners, and it must say how.
+    for (const auto& [table, where] : {std::make_pair(grid, "grid"), std::make_pair(stated, "stated")})
+      if (!card.outputPair && table->get("complement_load_pf"))
+        fail(source, std::string(where) + ".complement_load_pf needs a pair of outputs in pairs");
+    checkKeys(*grid, {"slew_ns", "load_pf", "complement_load_pf"}, "grid.", source);
+    checkKeys(*stated, {"slew_ns", "load_pf", "complement_load_pf", "frequency_mhz"}, "stated.", source);
+    card.grid.slewNs = requireIncreasing(*grid, "slew_ns", 7, source);
+    card.grid.loadPf = requireIncreasing(*grid, "load_pf", 7, source);
     card.stated.slewNs = requireNumber(*stated, "slew_ns", "stated", source);
     card.stated.loadPf = requireNumber(*stated, "load_pf", "stated", source);
     card.stated.frequencyMhz = requireNumber(*stated, "frequency_mhz", "stated", source);
     card.stated.slewIndex = indexOf(card.grid.slewNs, card.stated.slewNs, "slew_ns", source);
     card.stated.loadIndex = indexOf(card.grid.loadPf, card.stated.loadPf, "load_pf", source);
+    if (card.outputPair) {
+      card.grid.complementLoadPf = requireIncreasing(*grid, "complement_load_pf", 3, source);
+      card.stated.complementLoadPf = requireNumber(*stated, "complement_load_pf", "stated", source);
+      card.stated.complementIndex =
+          indexOf(card.grid.complementLoadPf, card.stated.complementLoadPf, "complement_load_pf", source);
+    }
     if (card.kind == CellKind::Flop)
       card.stated.constraintIndex = indexOf(card.flop.constraintSlewNs, card.stated.slewNs, "slew_ns (in constraint_slew_ns)", source);
   } else if (grid || stated) {

@@ -35,15 +35,18 @@ struct SupplyPin {
 struct Grid {
   std::vector<double> slewNs;
   std::vector<double> loadPf;
+  std::vector<double> complementLoadPf;  // 3 values, on the partner output; cells with an output pair only
 };
 
 // Where the datasheet, the pin capacitance and the Verilog delays are read.
 struct Stated {
   double slewNs = 0;
   double loadPf = 0;
+  double complementLoadPf = 0;  // cells with an output pair only
   double frequencyMhz = 0;
   std::size_t slewIndex = 0;
   std::size_t loadIndex = 0;
+  std::size_t complementIndex = 0;
   std::size_t constraintIndex = 0;  // flops: the stated slew among the constraint slews
 };
 
@@ -55,6 +58,7 @@ struct CellCard {
   std::vector<SignalPin> pins;
   std::vector<SupplyPin> supplies;  // power, ground, nwell, pwell order
   std::vector<std::pair<std::string, std::string>> pairs;  // complementary inputs
+  std::optional<std::pair<std::string, std::string>> outputPair;  // complementary outputs of a DCVS gate
   Grid grid;
   Stated stated;
   Flop flop;  // kind flop only
@@ -66,6 +70,7 @@ struct CellCard {
   std::vector<std::string> outputs() const;
   const SignalPin& pin(const std::string& name) const;
   std::optional<std::string> partner(const std::string& input) const;
+  std::optional<std::string> complement(const std::string& output) const;  // the other output of the pair
   std::string supplyOf(const std::string& type) const;  // empty if the cell has none
 };
 

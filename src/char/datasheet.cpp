@@ -29,11 +29,15 @@ std::string figure(double value) {
 
 std::string deck(const std::string& pattern, const CellModel& model) {
   std::string text = pattern;
-  if (model.card.kind == CellKind::Flop) {
+  if (model.card.kind == CellKind::Flop || model.card.outputPair) {
     std::size_t at = text.rfind("deck.sp");
     if (at != std::string::npos) {
       std::string folder = text.substr(0, at);
-      text = folder + "rise/deck.sp and " + folder + "fall/deck.sp";
+      if (model.card.outputPair)
+        text = folder + model.card.outputPair->first + "/deck.sp and " + folder + model.card.outputPair->second +
+               "/deck.sp";
+      else
+        text = folder + "rise/deck.sp and " + folder + "fall/deck.sp";
     }
   }
   for (const auto& [key, value] : {std::make_pair(std::string("{corner}"), model.corner.name),
@@ -42,6 +46,14 @@ std::string deck(const std::string& pattern, const CellModel& model) {
     while ((at = text.find(key)) != std::string::npos) text.replace(at, key.size(), value);
   }
   return text;
+}
+
+// Both outputs' loads of a paired cell's arc to `output`, at the stated point.
+std::string loadsText(const CellCard& card, const std::string& output) {
+  std::string own = general(card.stated.loadPf * 1000) + " fF";
+  if (!card.outputPair) return own + " load";
+  return output + " at " + own + " with " + *card.complement(output) + " at " +
+         general(card.stated.complementLoadPf * 1000) + " fF";
 }
 
 std::string stateText(const std::map<std::string, bool>& inputs) {
@@ -136,11 +148,17 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
 
   const bool timed = !typical.arcs.empty();
   if (timed) {
-    const std::string point = general(card.stated.slewNs) + " ns input slew and " +
-                              general(card.stated.loadPf * 1000) + " fF load";
+    const bool paired = card.outputPair.has_value();
+    const std::string slew = general(card.stated.slewNs) + " ns input slew";
+    const std::string point = slew + (paired ? ", " : " and ") + loadsText(card, typical.figures.arcOutput);
 
     // INPUT CAPACITANCE
-    out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << point << ".\n\n";
+    if (paired)
+      out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << slew << ", "
+          << loadsText(card, card.outputPair->first) << ". The two inputs of a pair swing together, in opposite "
+          << "directions.\n\n";
+    else
+      out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << point << ".\n\n";
     out << "| Pin | Corner | Rise (fF) | Fall (fF) |\n|---|---|---:|---:|\n";
     for (const auto& input : card.inputs())
       for (const auto& model : corners) {
@@ -157,6 +175,12 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
           << general(card.stated.frequencyMhz) << " MHz and " << card.flop.data
           << " changes once each half period, so that both edges store a new bit; it includes the load's CV2 and the "
              "mean leakage. ";
+    else if (paired)
+      out << "D is the delay of the slowest arc at its slower output edge, at " << point
+          << ". P is the average power drawn from the supplies while that arc's input and its partner toggle at "
+          << general(card.stated.frequencyMhz)
+          << " MHz (one rise and one fall each period) and the other inputs hold the arc's side state; it includes the "
+             "CV2 of both outputs' loads, each of which rises once a period, and the leakage. ";
     else
       out << "D is the delay of the slowest arc at its slower output edge, at " << point
           << ". P is the average power drawn from the supplies while that arc's input toggles at "
@@ -198,11 +222,47 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
         out << "Delays run from 50% of the clock to 50% of the output, slews from 20% to 80%, each with the data "
                "set up long before. Energy is drawn from the supplies, less leakage and, on the output's rise, the "
                "load's CV2.\n";
+      } else if (!arc.mirrorOf.empty()) {
+        out << "\n## " << arc.input << " to " << arc.output << "\n\n";
+        out << "The arc is " << senseName(arc.sense) << ". " << arc.input << " switches with " << arc.mirrorOf
+            << " in every transient, so the arc takes the tables of " << arc.mirrorOf << " to " << arc.output << ".\n";
+        continue;
+      } else if (!arc.relatedOutput.empty()) {
+        std::string loads;
+        for (double load : card.grid.complementLoadPf) loads += (loads.empty() ? "" : ", ") + general(load * 1000);
+        out << "\n## " << arc.input << " to " << arc.output << "\n\n";
+        out << "The arc is " << senseName(arc.sense) << ". Delays run from 50% of the input to 50% of the output, "
+               "slews from 20% to 80%, and each table gives the slowest side state. Delays and slews are given for "
+            << arc.relatedOutput << " at each of " << loads << " fF, the third index of the Liberty tables, because "
+            << arc.output << " rises only once " << arc.relatedOutput << " has fallen. Energy is given with "
+            << arc.relatedOutput << " at " << general(card.stated.complementLoadPf * 1000)
+            << " fF, and is drawn from the supplies, less leakage and the CV2 of the output load that rises ("
+            << arc.output << "'s on its rise, " << arc.relatedOutput << "'s on its fall).\n";
       } else {
         out << "\n## " << arc.input << " to " << arc.output << "\n\n";
         out << "The arc is " << senseName(arc.sense) << ". Delays run from 50% of the input to 50% of the output, "
                "slews from 20% to 80%, and each table gives the slowest side state. Energy is drawn from the supplies, "
                "less leakage and, on the output's rise, the load's CV2.\n";
+      }
+      if (!arc.relatedOutput.empty()) {
+        for (const auto& model : corners) {
+          const TimingArc& own = model.arcs.at(a);
+          for (std::size_t k = 0; k < card.grid.complementLoadPf.size(); ++k) {
+            const std::string partner =
+                ", " + arc.relatedOutput + " at " + general(card.grid.complementLoadPf[k] * 1000) + " fF";
+            grid(out, "Delay, output rising (ps)" + partner, model, slice(own.cellRiseCube, k), 1000, 2, deckPattern);
+            grid(out, "Delay, output falling (ps)" + partner, model, slice(own.cellFallCube, k), 1000, 2, deckPattern);
+            grid(out, "Slew, output rising (ps)" + partner, model, slice(own.riseTransitionCube, k), 1000, 2,
+                 deckPattern);
+            grid(out, "Slew, output falling (ps)" + partner, model, slice(own.fallTransitionCube, k), 1000, 2,
+                 deckPattern);
+          }
+          const std::string stated =
+              ", " + arc.relatedOutput + " at " + general(card.stated.complementLoadPf * 1000) + " fF";
+          grid(out, "Energy, output rising (fJ)" + stated, model, own.risePower, 1000, 3, deckPattern);
+          grid(out, "Energy, output falling (fJ)" + stated, model, own.fallPower, 1000, 3, deckPattern);
+        }
+        continue;
       }
       for (const auto& model : corners) {
         const TimingArc& own = model.arcs.at(a);

@@ -64,6 +64,7 @@ std::string deckHeader(const Plan& plan, const std::string& netlistPath, const s
   std::ostringstream deck;
   deck << "* emchar: " << card.name << " at " << corner.name << " (" << corner.conditions() << ")";
   if (card.kind == CellKind::Flop) deck << ", clock " << edgeName(plan.clockEdge);
+  if (!plan.output.empty()) deck << ", output " << plan.output;
   deck << "\n";
   deck << ".lib \"" << modelLibrary << "\" " << corner.process << "\n";
   deck << ".temp " << deckNumber(corner.temp) << "\n";
@@ -127,6 +128,8 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
   }
 
   // TABLES
+  const bool paired = plan.paired();
+  const std::size_t complements = paired ? card.grid.complementLoadPf.size() : 1;
   if (!plan.variants.empty()) {
     std::size_t slews = card.grid.slewNs.size();
     std::size_t loads = card.grid.loadPf.size();
@@ -134,45 +137,63 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
     for (std::size_t i = 0; i < slews; ++i) deck << " " << deckNumber(plan.windows(i, 0).ramp);
     deck << "\ncompose loads values";
     for (double load : card.grid.loadPf) deck << " " << deckNumber(load * 1e-12);
-    deck << "\ncompose holds values";
-    for (std::size_t j = 0; j < loads; ++j) {
-      Windows windows = plan.windows(0, j);
-      deck << " " << deckNumber(windows.riseEnd - windows.riseStart - windows.ramp);
+    if (paired) {
+      deck << "\ncompose complement_loads values";
+      for (double load : card.grid.complementLoadPf) deck << " " << deckNumber(load * 1e-12);
     }
+    // A paired point's hold follows both loads, at holds[j * complements + k].
+    deck << "\ncompose holds values";
+    for (std::size_t j = 0; j < loads; ++j)
+      for (std::size_t k = 0; k < complements; ++k) {
+        Windows windows = plan.windows(0, j, k);
+        deck << " " << deckNumber(windows.riseEnd - windows.riseStart - windows.ramp);
+      }
     deck << "\n";
   }
   const std::string half = deckNumber(vdd * 0.5);
   const std::string low = deckNumber(vdd * 0.2);
   const std::string high = deckNumber(vdd * 0.8);
+  const std::string indent = paired ? "      " : "    ";
   for (std::size_t arc = 0; arc < plan.variants.size(); ++arc) {
     const ArcVariant& variant = plan.variants[arc];
+    const std::size_t number = plan.firstArc + arc;
     const std::string in = lower(variant.input);
     const std::string out = lower(variant.output);
-    deck << "\n* ARC " << arc << ": " << variant.input << " to " << variant.output;
+    deck << "\n* ARC " << number << ": " << variant.input << " to " << variant.output;
     for (const auto& [pin, value] : variant.side) deck << " " << pin << "=" << value;
     deck << "\n";
     for (const auto& [pin, value] : variant.side) deck << holdAt(pin, value ? vdd : 0);
     for (const auto& output : card.outputs())
-      if (output != variant.output) deck << "alter c" << lower(output) << " = " << deckNumber(statedLoad) << "\n";
+      if (output != variant.output && output != variant.complement)
+        deck << "alter c" << lower(output) << " = " << deckNumber(statedLoad) << "\n";
     deck << "let i = 0\n"
          << "while i < " << card.grid.slewNs.size() << "\n"
          << "  let j = 0\n"
-         << "  while j < " << card.grid.loadPf.size() << "\n"
-         << "    let ramp = ramps[i]\n"
-         << "    let load = loads[j]\n"
-         << "    let hold = holds[j]\n"
-         << "    let rise_start = " << deckNumber(rampStartNs * 1e-9) << "\n"
-         << "    let rise_end = rise_start + ramp + hold\n"
-         << "    let fall_end = rise_end + ramp + hold\n"
-         << "    let stop = fall_end + 1e-12\n"
-         << "    let step = " << deckNumber(maxStepNs * 1e-9) << "\n"
-         << "    alter c" << out << " = $&load\n"
-         << "    alter @" << source(variant.input) << "[pulse] = [ 0 " << deckNumber(vdd)
+         << "  while j < " << card.grid.loadPf.size() << "\n";
+    if (paired)
+      deck << "    let k = 0\n"
+           << "    while k < " << complements << "\n";
+    deck << indent << "let ramp = ramps[i]\n"
+         << indent << "let load = loads[j]\n";
+    if (paired)
+      deck << indent << "let complement_load = complement_loads[k]\n"
+           << indent << "let point = j * " << complements << " + k\n"
+           << indent << "let hold = holds[point]\n";
+    else
+      deck << indent << "let hold = holds[j]\n";
+    deck << indent << "let rise_start = " << deckNumber(rampStartNs * 1e-9) << "\n"
+         << indent << "let rise_end = rise_start + ramp + hold\n"
+         << indent << "let fall_end = rise_end + ramp + hold\n"
+         << indent << "let stop = fall_end + 1e-12\n"
+         << indent << "let step = " << deckNumber(maxStepNs * 1e-9) << "\n"
+         << indent << "alter c" << out << " = $&load\n";
+    if (paired) deck << indent << "alter c" << lower(variant.complement) << " = $&complement_load\n";
+    deck << indent << "alter @" << source(variant.input) << "[pulse] = [ 0 " << deckNumber(vdd)
          << " $&rise_start $&ramp $&ramp $&hold 1 ]\n";
     if (!variant.partner.empty())
-      deck << "    alter @" << source(variant.partner) << "[pulse] = [ " << deckNumber(vdd)
+      deck << indent << "alter @" << source(variant.partner) << "[pulse] = [ " << deckNumber(vdd)
            << " 0 $&rise_start $&ramp $&ramp $&hold 1 ]\n";
-    deck << "    tran $&step $&stop 0 $&step\n";
+    deck << indent << "tran $&step $&stop 0 $&step\n";
     for (const char* edge : {"r", "f"}) {
       bool inputRises = edge[0] == 'r';
       bool outputRises = inputRises == variant.follows;
@@ -181,26 +202,40 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
       std::string inEdge = inputRises ? "rise=1" : "fall=1";
       std::string outEdge = outputRises ? "rise=1" : "fall=1";
       std::string e = edge;
-      deck << "    meas tran d_" << e << " trig v(" << in << ") val=" << half << " td=" << start << " " << inEdge
+      deck << indent << "meas tran d_" << e << " trig v(" << in << ") val=" << half << " td=" << start << " " << inEdge
            << " targ v(" << out << ") val=" << half << " td=" << start << " " << outEdge << "\n";
-      deck << "    meas tran s_" << e << " trig v(" << out << ") val=" << (outputRises ? low : high) << " td=" << start
+      deck << indent << "meas tran s_" << e << " trig v(" << out << ") val=" << (outputRises ? low : high) << " td=" << start
            << " " << outEdge << " targ v(" << out << ") val=" << (outputRises ? high : low) << " td=" << start << " "
            << outEdge << "\n";
-      deck << "    meas tran qp_" << e << " integ i(" << source(card.supplyOf("primary_power")) << ") from=" << start
+      deck << indent << "meas tran qp_" << e << " integ i(" << source(card.supplyOf("primary_power")) << ") from=" << start
            << " to=" << end << "\n";
       if (!card.supplyOf("nwell").empty())
-        deck << "    meas tran qb_" << e << " integ i(" << source(card.supplyOf("nwell")) << ") from=" << start
+        deck << indent << "meas tran qb_" << e << " integ i(" << source(card.supplyOf("nwell")) << ") from=" << start
              << " to=" << end << "\n";
-      deck << "    meas tran c_" << e << " integ i(" << source(variant.input) << ") from=" << start << " to=" << end
+      deck << indent << "meas tran c_" << e << " integ i(" << source(variant.input) << ") from=" << start << " to=" << end
            << "\n";
-      deck << "    meas tran v_" << e << " find v(" << out << ") at=" << end << "\n";
-      deck << "    let q_" << e << " = qp_" << e << (card.supplyOf("nwell").empty() ? "" : " + qb_" + e) << "\n";
+      if (paired && !variant.partner.empty())
+        deck << indent << "meas tran n_" << e << " integ i(" << source(variant.partner) << ") from=" << start
+             << " to=" << end << "\n";
+      deck << indent << "meas tran v_" << e << " find v(" << out << ") at=" << end << "\n";
+      if (paired)
+        deck << indent << "meas tran p_" << e << " find v(" << lower(variant.complement) << ") at=" << end << "\n";
+      deck << indent << "let q_" << e << " = qp_" << e << (card.supplyOf("nwell").empty() ? "" : " + qb_" + e) << "\n";
+      if (paired) {
+        for (const std::string& measure : pairedMeasures(variant))
+          deck << indent << "echo \"emchar t " << number << " $&i $&j $&k " << e << " " << measure << " $&" << measure
+               << "_" << e << "\"\n";
+        continue;
+      }
       for (const char* measure : {"d", "s", "q", "c", "v"})
-        deck << "    echo \"emchar t " << arc << " $&i $&j " << e << " " << measure << " $&" << measure << "_" << e
-             << "\"\n";
+        deck << indent << "echo \"emchar t " << number << " $&i $&j " << e << " " << measure << " $&" << measure << "_"
+             << e << "\"\n";
     }
-    deck << "    destroy all\n"
-         << "    let j = j + 1\n"
+    deck << indent << "destroy all\n";
+    if (paired)
+      deck << "      let k = k + 1\n"
+           << "    end\n";
+    deck << "    let j = j + 1\n"
          << "  end\n"
          << "  let i = i + 1\n"
          << "end\n";

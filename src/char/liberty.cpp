@@ -40,10 +40,33 @@ void table(std::ostringstream& out, const std::string& indent, const std::string
   out << ");\n" << indent << "}\n";
 }
 
+// Rows run over the first two indices, the third fastest within each row.
+void cube(std::ostringstream& out, const std::string& indent, const std::string& group, const Grid& grid,
+          const Cube& values) {
+  out << indent << group << " (\"emcasc_delay_7x7x3\") {\n";
+  out << indent << "  index_1 (\"" << list(grid.slewNs) << "\");\n";
+  out << indent << "  index_2 (\"" << list(grid.loadPf) << "\");\n";
+  out << indent << "  index_3 (\"" << list(grid.complementLoadPf) << "\");\n";
+  out << indent << "  values (";
+  bool first = true;
+  for (const auto& table : values)
+    for (const auto& row : table) {
+      out << (first ? "" : ", \\\n" + indent + "          ") << "\"" << list(row) << "\"";
+      first = false;
+    }
+  out << ");\n" << indent << "}\n";
+}
+
 double tableMax(const Table& values) {
   double most = 0;
   for (const auto& row : values)
     for (double value : row) most = std::max(most, value);
+  return most;
+}
+
+double tableMax(const Cube& values) {
+  double most = 0;
+  for (const auto& table : values) most = std::max(most, tableMax(table));
   return most;
 }
 
@@ -229,6 +252,8 @@ void cell(std::ostringstream& out, const CellModel& model) {
       if (arc.output == output) {
         timed = true;
         slowest = std::max({slowest, tableMax(arc.riseTransition), tableMax(arc.fallTransition)});
+        if (!arc.relatedOutput.empty())
+          slowest = std::max({slowest, tableMax(arc.riseTransitionCube), tableMax(arc.fallTransitionCube)});
       }
     if (timed) {
       out << "      max_capacitance : " << number(card.grid.loadPf.back()) << ";\n";
@@ -238,14 +263,24 @@ void cell(std::ostringstream& out, const CellModel& model) {
       if (arc.output != output) continue;
       out << "      timing () {\n";
       out << "        related_pin : \"" << arc.input << "\";\n";
+      if (!arc.relatedOutput.empty()) out << "        related_output_pin : \"" << arc.relatedOutput << "\";\n";
       out << "        timing_sense : " << senseName(arc.sense) << ";\n";
       out << "        timing_type : combinational;\n";
-      table(out, "        ", "cell_rise", "emcasc_delay_7x7", card.grid, arc.cellRise);
-      table(out, "        ", "rise_transition", "emcasc_delay_7x7", card.grid, arc.riseTransition);
-      table(out, "        ", "cell_fall", "emcasc_delay_7x7", card.grid, arc.cellFall);
-      table(out, "        ", "fall_transition", "emcasc_delay_7x7", card.grid, arc.fallTransition);
+      if (!arc.relatedOutput.empty()) {
+        cube(out, "        ", "cell_rise", card.grid, arc.cellRiseCube);
+        cube(out, "        ", "rise_transition", card.grid, arc.riseTransitionCube);
+        cube(out, "        ", "cell_fall", card.grid, arc.cellFallCube);
+        cube(out, "        ", "fall_transition", card.grid, arc.fallTransitionCube);
+      } else {
+        table(out, "        ", "cell_rise", "emcasc_delay_7x7", card.grid, arc.cellRise);
+        table(out, "        ", "rise_transition", "emcasc_delay_7x7", card.grid, arc.riseTransition);
+        table(out, "        ", "cell_fall", "emcasc_delay_7x7", card.grid, arc.cellFall);
+        table(out, "        ", "fall_transition", "emcasc_delay_7x7", card.grid, arc.fallTransition);
+      }
       out << "      }\n";
     }
+    // Energy stays 2-D: OpenSTA 3.1.0's report_power stops on a related_out axis (Critical 226, InternalPower.cc).
+
     for (const auto& arc : model.arcs) {
       if (arc.output != output) continue;
       out << "      internal_power () {\n";
@@ -310,7 +345,21 @@ std::string libertyText(const std::string& library, const Corner& corner, const 
   out << "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n";
   out << "  }\n";
   bool flops = false;
-  for (const auto& model : cells) flops = flops || model.card.kind == CellKind::Flop;
+  bool paired = false;
+  for (const auto& model : cells) {
+    flops = flops || model.card.kind == CellKind::Flop;
+    paired = paired || model.card.outputPair;
+  }
+  if (paired) {
+    out << "  lu_table_template (\"emcasc_delay_7x7x3\") {\n";
+    out << "    variable_1 : input_net_transition;\n";
+    out << "    variable_2 : total_output_net_capacitance;\n";
+    out << "    variable_3 : related_out_total_output_net_capacitance;\n";
+    out << "    index_1 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+    out << "    index_2 (\"1, 2, 3, 4, 5, 6, 7\");\n";
+    out << "    index_3 (\"1, 2, 3\");\n";
+    out << "  }\n";
+  }
   if (flops) {
     out << "  lu_table_template (\"emcasc_constraint_3x3\") {\n";
     out << "    variable_1 : related_pin_transition;\n";

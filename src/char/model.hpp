@@ -11,11 +11,14 @@
 namespace emcasc::chr {
 
 using Table = std::vector<std::vector<double>>;  // [slew][load]
+using Cube = std::vector<Table>;                   // [slew][load][complement load]
 
 enum class Sense { Positive, Negative, Non };
 
 // One input to one output, the slowest side state at each point. A flop's arcs run from the
 // clock at one edge, indexed by the clock's slew.
+// A paired output's delays and slews also follow the load on its partner (relatedOutput), and
+// its 2-D delay and slew tables are the cubes' slices at the stated complement load.
 struct TimingArc {
   std::string input;
   std::string output;
@@ -24,6 +27,10 @@ struct TimingArc {
   Table cellRise, cellFall;              // ns
   Table riseTransition, fallTransition;  // ns
   Table risePower, fallPower;            // pJ, by the output's edge
+  std::string relatedOutput;             // the partner output, empty without one
+  Cube cellRiseCube, cellFallCube;       // ns, paired outputs only
+  Cube riseTransitionCube, fallTransitionCube;
+  std::string mirrorOf;  // the partner input whose transients gave these tables, empty if measured
 };
 
 // Setup or hold of a flop's data at one clock edge, by the data's edge: [clock slew][data slew], ns.
@@ -87,5 +94,6 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
 CellModel physicalModel(const CellCard& card, const Corner& corner, double areaUm2);
 
 std::string senseName(Sense sense);
+Table slice(const Cube& cube, std::size_t complementIndex);  // [slew][load] at one complement load
 
 }  // namespace emcasc::chr

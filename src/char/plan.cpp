@@ -116,6 +116,7 @@ Plan makePlan(const CellCard& card, const Corner& corner) {
           variant.input = input;
           variant.partner = partner ? *partner : "";
           variant.output = output;
+          if (auto complement = card.complement(output)) variant.complement = *complement;
           variant.side = side;
           variant.follows = atHigh;
           plan.variants.push_back(variant);
@@ -135,10 +136,34 @@ Plan makePlan(const CellCard& card, const Corner& corner) {
   return plan;
 }
 
-Windows Plan::windows(std::size_t slewIndex, std::size_t loadIndex) const {
+std::vector<Plan> splitByOutput(const Plan& whole) {
+  if (!whole.paired()) throw std::runtime_error(whole.card.name + " has no output pair to split its deck by");
+  std::vector<Plan> plans;
+  for (const std::string& output : {whole.card.outputPair->first, whole.card.outputPair->second}) {
+    Plan plan = whole;
+    plan.output = output;
+    plan.variants.clear();
+    if (!plans.empty()) plan.leakage.clear();
+    for (std::size_t arc = 0; arc < whole.variants.size(); ++arc) {
+      if (whole.variants[arc].output != output) continue;
+      if (plan.variants.empty()) plan.firstArc = arc;
+      else if (arc != plan.firstArc + plan.variants.size())
+        throw std::runtime_error(whole.card.name + ": the arcs of " + output + " are not consecutive");
+      plan.variants.push_back(whole.variants[arc]);
+    }
+    if (plan.variants.empty()) throw std::runtime_error(whole.card.name + ": no input moves " + output);
+    plans.push_back(plan);
+  }
+  return plans;
+}
+
+// A paired output rises only once its partner has fallen, so the window waits for both loads.
+Windows Plan::windows(std::size_t slewIndex, std::size_t loadIndex, std::size_t complementIndex) const {
   Windows windows;
   windows.ramp = card.grid.slewNs.at(slewIndex) / slewShare * 1e-9;
-  double hold = holdFor(card.grid.loadPf.at(loadIndex));
+  double load = card.grid.loadPf.at(loadIndex);
+  if (paired()) load += card.grid.complementLoadPf.at(complementIndex);
+  double hold = holdFor(load);
   windows.riseStart = rampStartNs * 1e-9;
   windows.riseEnd = windows.riseStart + windows.ramp + hold;
   windows.fallStart = windows.riseEnd;
@@ -152,8 +177,9 @@ std::size_t Plan::leakageIndex(const std::map<std::string, bool>& inputs) const 
   throw std::runtime_error(card.name + ": no leakage state for an input vector");
 }
 
-// Keys as the deck prints them: "t ARC I J EDGE MEASURE" for a table point, "l STATE i" for
-// a state's supply current and "l STATE o PIN" for an output's level in that state.
+// Keys as the deck prints them: "t ARC I J EDGE MEASURE" for a table point, "t ARC I J K EDGE
+// MEASURE" for a paired output's, "l STATE i" for a state's supply current and "l STATE o PIN"
+// for an output's level in that state.
 std::vector<std::string> Plan::expectedKeys() const {
   std::vector<std::string> keys;
   if (card.kind == CellKind::Flop) {
@@ -186,6 +212,19 @@ std::vector<std::string> Plan::expectedKeys() const {
     keys.push_back("l " + std::to_string(state) + " i");
     for (const auto& output : card.outputs()) keys.push_back("l " + std::to_string(state) + " o " + output);
   }
+  if (paired()) {
+    // n the partner input's charge, p the partner output's level at the window's end
+    for (std::size_t arc = 0; arc < variants.size(); ++arc)
+      for (std::size_t i = 0; i < card.grid.slewNs.size(); ++i)
+        for (std::size_t j = 0; j < card.grid.loadPf.size(); ++j)
+          for (std::size_t k = 0; k < card.grid.complementLoadPf.size(); ++k)
+            for (const char* edge : {"r", "f"})
+              for (const std::string& measure : pairedMeasures(variants[arc]))
+                keys.push_back("t " + std::to_string(firstArc + arc) + " " + std::to_string(i) + " " + std::to_string(j) +
+                               " " + std::to_string(k) + " " + edge + " " + measure);
+    keys.push_back("end");
+    return keys;
+  }
   for (std::size_t arc = 0; arc < variants.size(); ++arc)
     for (std::size_t i = 0; i < card.grid.slewNs.size(); ++i)
       for (std::size_t j = 0; j < card.grid.loadPf.size(); ++j)
@@ -195,6 +234,11 @@ std::vector<std::string> Plan::expectedKeys() const {
                            " " + measure);
   keys.push_back("end");
   return keys;
+}
+
+std::vector<std::string> pairedMeasures(const ArcVariant& variant) {
+  if (variant.partner.empty()) return {"d", "s", "q", "c", "v", "p"};
+  return {"d", "s", "q", "c", "n", "v", "p"};
 }
 
 std::string Plan::describe(const std::string& key) const {
@@ -234,7 +278,7 @@ std::string Plan::describe(const std::string& key) const {
       return text.str();
     }
     if (words.size() == 6 && words[0] == "t") {
-      const ArcVariant& variant = variants.at(std::stoul(words[1]));
+      const ArcVariant& variant = variants.at(std::stoul(words[1]) - firstArc);
       std::size_t i = std::stoul(words[2]);
       std::size_t j = std::stoul(words[3]);
       static const std::map<std::string, std::string> measures = {
@@ -242,6 +286,20 @@ std::string Plan::describe(const std::string& key) const {
       text << measures.at(words[5]) << " of " << variant.input << " to " << variant.output << ", input "
            << (words[4] == "r" ? "rise" : "fall") << ", slew " << card.grid.slewNs.at(i) << " ns, load "
            << card.grid.loadPf.at(j) << " pF";
+      return text.str();
+    }
+    if (words.size() == 7 && words[0] == "t" && paired()) {
+      const ArcVariant& variant = variants.at(std::stoul(words[1]) - firstArc);
+      std::size_t i = std::stoul(words[2]);
+      std::size_t j = std::stoul(words[3]);
+      std::size_t k = std::stoul(words[4]);
+      const std::map<std::string, std::string> measures = {
+          {"d", "delay"}, {"s", "output slew"}, {"q", "supply charge"}, {"c", "input charge"},
+          {"n", "charge of " + variant.partner}, {"v", "settled output"}, {"p", "settled level of " + variant.complement}};
+      text << measures.at(words[6]) << " of " << variant.input << " to " << variant.output << ", input "
+           << (words[5] == "r" ? "rise" : "fall") << ", slew " << card.grid.slewNs.at(i) << " ns, load "
+           << card.grid.loadPf.at(j) << " pF with " << variant.complement << " at " << card.grid.complementLoadPf.at(k)
+           << " pF";
       return text.str();
     }
   } catch (const std::exception&) {

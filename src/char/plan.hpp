@@ -17,6 +17,7 @@ struct ArcVariant {
   std::string input;
   std::string partner;  // empty without a pair
   std::string output;
+  std::string complement;  // the output's partner, whose load is the third table index; empty without one
   std::map<std::string, bool> side;
   bool follows = false;  // the output rises when the input rises
 };
@@ -52,8 +53,11 @@ struct Plan {
   std::vector<ArcVariant> variants;
   std::vector<LeakageState> leakage;
   Edge clockEdge = Edge::Rise;  // flops: the edge this deck measures
+  std::string output;           // a paired cell's deck: the output whose arcs it runs
+  std::size_t firstArc = 0;     // the number of variants[0] among the whole cell's arcs
 
-  Windows windows(std::size_t slewIndex, std::size_t loadIndex) const;
+  bool paired() const { return card.outputPair.has_value(); }
+  Windows windows(std::size_t slewIndex, std::size_t loadIndex, std::size_t complementIndex = 0) const;
   std::vector<std::string> expectedKeys() const;
   std::string describe(const std::string& key) const;  // a key in words, for errors
   std::size_t leakageIndex(const std::map<std::string, bool>& inputs) const;
@@ -73,10 +77,17 @@ constexpr double maxStepNs = 0.001999;
 
 Plan makePlan(const CellCard& card, const Corner& corner);
 
+// What a paired output's deck prints at each table point and edge, in order.
+std::vector<std::string> pairedMeasures(const ArcVariant& variant);
+
+// A paired cell's decks at one corner, one for each output of the pair, each numbering its
+// arcs as the whole plan does; leakage runs in the first.
+std::vector<Plan> splitByOutput(const Plan& whole);
+
 // A flop's two decks at one corner, split by clock edge; leakage runs in the first.
 std::vector<Plan> makeFlopPlans(const CellCard& card, const Corner& corner);
 FlopTimes flopTimes(double clockRamp, double dataRamp, double settle, double quiet);
-double holdFor(double loadPf);  // seconds for an output to settle into the load
+double holdFor(double loadPf);  // seconds for an output to settle into the load, or a pair into both
 
 // Searches start this far either side of their neighbour's result, and the first of each
 // series this far either side of zero; a bracket that misses doubles at most this often.

@@ -63,10 +63,18 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
   }
 
   // FUNCTION
+  // A dual-rail cell gives x unless every input pair is complementary.
   if (card.kind != CellKind::Flop && card.hasLogic()) {
     out << "\n";
+    std::string condition = "powered";
+    if (!card.pairs.empty()) {
+      condition = "(powered";
+      for (const auto& [input, partner] : card.pairs) condition += " && (" + input + " ^ " + partner + ")";
+      condition += ")";
+    }
     for (const auto& output : card.outputs())
-      out << "    assign " << output << " = powered ? " << card.pin(output).function->verilog() << " : 1'bx;\n";
+      out << "    assign " << output << " = " << condition << " ? " << card.pin(output).function->verilog()
+          << " : 1'bx;\n";
   }
 
   // DELAYS AND CHECKS, at the stated point

@@ -125,8 +125,11 @@ int main(int argc, char** argv) {
       fs::path netlist = fs::absolute(fs::path(options.netlists) / (card.name + ".spice"));
       std::vector<std::string> ports = subcktPorts(readFile(netlist.string(), "the netlist"), card.name);
       for (const auto& corner : corners) {
-        std::vector<Plan> cornerPlans =
-            card.kind == CellKind::Flop ? makeFlopPlans(card, corner) : std::vector<Plan>{makePlan(card, corner)};
+        // A flop's decks split by clock edge and a paired cell's by output, so two cores stay busy.
+        std::vector<Plan> cornerPlans;
+        if (card.kind == CellKind::Flop) cornerPlans = makeFlopPlans(card, corner);
+        else if (card.outputPair) cornerPlans = splitByOutput(makePlan(card, corner));
+        else cornerPlans = {makePlan(card, corner)};
         for (const auto& plan : cornerPlans) {
           Job job;
           job.label = card.name + " at " + corner.name;
@@ -134,6 +137,10 @@ int main(int argc, char** argv) {
           if (card.kind == CellKind::Flop) {
             job.label += ", clock " + edgeName(plan.clockEdge);
             job.folder += "/" + edgeName(plan.clockEdge);
+          }
+          if (!plan.output.empty()) {
+            job.label += ", output " + plan.output;
+            job.folder += "/" + plan.output;
           }
           fs::create_directories(job.folder);
           writeText(fs::path(job.folder) / "deck.sp",
@@ -169,11 +176,19 @@ int main(int argc, char** argv) {
         for (const auto& label : decks.at(key)) complete = complete && measured.count(label);
         if (complete) {
           const auto& labels = decks.at(key);
-          if (plan.card.kind == CellKind::Flop)
+          if (plan.card.kind == CellKind::Flop) {
             models.emplace(key, buildFlopModel(plans.at(labels[0]), measured.at(labels[0]), plans.at(labels[1]),
                                                measured.at(labels[1]), areas.at(plan.card.name)));
-          else
+          } else if (plan.paired()) {
+            // Both decks number their arcs as the whole plan does, so their measures join.
+            Measures joined;
+            for (const auto& label : labels)
+              for (const auto& [name, value] : measured.at(label))
+                if (name != "end") joined[name] = value;
+            models.emplace(key, buildModel(makePlan(plan.card, plan.corner), joined, areas.at(plan.card.name)));
+          } else {
             models.emplace(key, buildModel(plan, measured.at(job.label), areas.at(plan.card.name)));
+          }
           if (++cornersDone[plan.card.name] == corners.size()) ++cellsDone;
         }
         std::cout << "emchar: " << job.label << " done, " << finished << " of " << jobs.size() << " decks, "

@@ -55,6 +55,11 @@ emchar end
 """
 
 
+DCVS_NETLIST = ".subckt em_dcvs_xor2_1 A AN B BN VGND VNB VPB VPWR X XN\n.ends\n"
+DCVS_LEF = "MACRO em_dcvs_xor2_1\n  SIZE 3.220 BY 2.380 ;\nEND em_dcvs_xor2_1\n"
+DCVS_FAKE = ROOT / "tests" / "cases" / "dcvs_fake_ngspice.py"
+
+
 class Project:
     def __init__(self, test, simulator_body):
         folder = tempfile.TemporaryDirectory()
@@ -87,6 +92,23 @@ class Project:
 
     def liberty(self, corner):
         return self.path / "out" / "lib" / f"emcasc__{corner}.lib"
+
+
+class DcvsProject(Project):
+    """em_dcvs_xor2_1 alone, from its own card, run by the fake of tests/cases."""
+
+    def __init__(self, test, drop=""):
+        super().__init__(test, f"drop = {drop!r}\nexec(open({str(DCVS_FAKE)!r}).read())\n")
+        for folder in ("cards", "netlists", "lef"):
+            for path in (self.path / folder).iterdir():
+                path.unlink()
+        card = (ROOT / "cells" / "em_dcvs_xor2_1.toml").read_text()
+        (self.path / "cards" / "em_dcvs_xor2_1.toml").write_text(card)
+        (self.path / "netlists" / "em_dcvs_xor2_1.spice").write_text(DCVS_NETLIST)
+        (self.path / "lef" / "em_dcvs_xor2_1.lef").write_text(DCVS_LEF)
+
+    def deck(self, corner, output):
+        return (self.path / "out" / "char" / corner / "em_dcvs_xor2_1" / output / "deck.sp").read_text()
 
 
 def echo(text):
@@ -184,6 +206,33 @@ class Emchar(unittest.TestCase):
             with self.assertRaises(ProcessLookupError, msg=f"deck {pid} still runs"):
                 os.kill(pid, 0)
         self.assertFalse(project.liberty("tt").exists())
+
+    def test_dcvs_cell_runs_one_deck_for_each_output(self):
+        project = DcvsProject(self)
+        result = project.run()
+        self.assertEqual(result.returncode, 0, result.stderr)
+        self.assertIn("emchar: 4 decks for 1 cells at 2 corners, 2 at once", result.stdout)
+        self.assertIn("em_dcvs_xor2_1 at ss, output XN done", result.stdout)
+        self.assertIn("4 of 4 decks, 1 of 1 cells", result.stdout)
+        self.assertIn("\nop\n", project.deck("tt", "X"))
+        self.assertNotIn("\nop\n", project.deck("tt", "XN"))
+        self.assertIn("* ARC 4: A to XN", project.deck("ss", "XN"))
+        tt = project.liberty("tt").read_text()
+        self.assertIn("variable_3 : related_out_total_output_net_capacitance;", tt)
+        self.assertIn('related_pin : "AN";\n        related_output_pin : "X";', tt)
+        self.assertIn('rise_power ("emcasc_energy_7x7")', tt)
+        self.assertIn("cell_leakage_power : 0.0018;", tt)
+        self.assertIn("cell_leakage_power : 0.0016;", project.liberty("ss").read_text())
+        verilog = (project.path / "out" / "verilog" / "em_dcvs_xor2_1.v").read_text()
+        self.assertIn("assign X = (powered && (A ^ AN) && (B ^ BN)) ? (A ^ B) : 1'bx;", verilog)
+        self.assertIn("(BN => XN) = (0.0500, 0.0500);", verilog)
+        sheet = (project.path / "out" / "datasheets" / "em_dcvs_xor2_1.md").read_text()
+        self.assertIn("em_dcvs_xor2_1/X/deck.sp and ", sheet)
+
+    def test_dcvs_cell_missing_a_measure_stops_the_run(self):
+        project = DcvsProject(self, drop="t 7 6 6 2 f p")
+        self.assertRefused(project.run(), "settled level of X of B to XN, input fall, slew 1.5 ns, load 0.06 pF with X at "
+                                          "0.06 pF has no value", project)
 
     def test_bad_options_stop_the_run(self):
         project = Project(self, echo(TIE_LOG))

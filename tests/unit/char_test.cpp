@@ -79,17 +79,19 @@ std::vector<std::string> splitKey(const std::string& key) {
 
 // Measures as a clean deck prints them: every delay and slew `delay` ns, settled outputs,
 // no supply or input charge, no leakage.
+// A paired output's keys carry the complement load's index before the edge.
 Measures cleanMeasures(const Plan& plan, double delay = 0.05) {
   Measures measures;
   for (const auto& key : plan.expectedKeys()) {
     std::vector<std::string> parts = splitKey(key);
     double value = 0;
     if (parts[0] == "t") {
-      const ArcVariant& arc = plan.variants.at(std::stoul(parts[1]));
-      bool outputRises = (parts[4] == "r") == arc.follows;
-      char measure = parts[5][0];
+      const ArcVariant& arc = plan.variants.at(std::stoul(parts[1]) - plan.firstArc);
+      bool outputRises = (parts[parts.size() - 2] == "r") == arc.follows;
+      char measure = parts.back()[0];
       if (measure == 'd' || measure == 's') value = delay * 1e-9;
       if (measure == 'v') value = outputRises ? plan.corner.vdd : 0;
+      if (measure == 'p') value = outputRises ? 0 : plan.corner.vdd;
     } else if (parts[0] == "l" && parts[2] == "o") {
       std::size_t state = std::stoul(parts[1]);
       value = plan.leakage[state].outputs.at(parts[3]) ? plan.corner.vdd : 0;
@@ -765,6 +767,418 @@ BOOST_AUTO_TEST_CASE(flop_views) {
   BOOST_CHECK(has(sheet, "## CLK to Q at the falling edge"));
   BOOST_CHECK(has(sheet, "| tt | 250.0 | 260.0 |"));
   BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
+}
+
+BOOST_AUTO_TEST_SUITE_END()
+
+// DUAL-RAIL CELLS
+namespace {
+
+const std::string dcvsGrid = R"(
+[grid]
+slew_ns = [0.01, 0.025, 0.05, 0.1, 0.25, 0.6, 1.5]
+load_pf = [0.0005, 0.0012, 0.003, 0.01, 0.02, 0.035, 0.06]
+complement_load_pf = [0.0005, 0.01, 0.06]
+
+[stated]
+slew_ns = 0.1
+load_pf = 0.01
+complement_load_pf = 0.01
+frequency_mhz = 100
+)";
+
+const std::string dcvsPairs = R"(pairs = [["A", "AN"], ["B", "BN"], ["X", "XN"]])";
+
+std::string dcvsText(const std::string& complement = "!(A ^ B)", const std::string& pairs = dcvsPairs) {
+  std::ostringstream text;
+  text << "name = \"em_dcvs_xor2_1\"\nkind = \"combinational\"\nsummary = \"Dual-rail exclusive OR\"\n" << pairs << "\n\n";
+  for (const char* input : {"A", "AN", "B", "BN"}) text << "[[pin]]\nname = \"" << input << "\"\ndirection = \"input\"\n\n";
+  text << "[[pin]]\nname = \"X\"\ndirection = \"output\"\nfunction = \"A ^ B\"\n\n";
+  text << "[[pin]]\nname = \"XN\"\ndirection = \"output\"\nfunction = \"" << complement << "\"\n";
+  text << supplies << dcvsGrid;
+  return text.str();
+}
+
+CellCard dcvs() { return parseCard(dcvsText(), "em_dcvs_xor2_1.toml"); }
+
+std::string changed(std::string text, const std::string& from, const std::string& to) {
+  std::size_t at = text.find(from);
+  if (at == std::string::npos) throw std::runtime_error("the text holds no '" + from + "'");
+  return text.replace(at, from.size(), to);
+}
+
+std::string cubeKey(std::size_t arc, std::size_t i, std::size_t j, std::size_t k, const std::string& edge,
+                    const std::string& measure) {
+  std::ostringstream key;
+  key << "t " << arc << " " << i << " " << j << " " << k << " " << edge << " " << measure;
+  return key.str();
+}
+
+const std::vector<std::string> dcvsPorts = {"A", "AN", "B", "BN", "VGND", "VNB", "VPB", "VPWR", "X", "XN"};
+
+// Both decks' clean measures, joined as emchar joins them.
+struct DcvsCase {
+  CellCard card = dcvs();
+  Plan whole = makePlan(card, typical());
+  std::vector<Plan> decks = splitByOutput(whole);
+  Measures measures = joined();
+
+  Measures joined() const {
+    Measures all;
+    for (const auto& deck : decks)
+      for (const auto& [key, value] : cleanMeasures(deck)) all[key] = value;
+    return all;
+  }
+  CellModel build() const { return buildModel(whole, measures, 5.0); }
+
+  // The arc of input to output whose other input sits at `side`.
+  std::size_t arc(const std::string& input, const std::string& output, bool side) const {
+    const std::string other = input == "A" ? "B" : "A";
+    for (std::size_t v = 0; v < whole.variants.size(); ++v)
+      if (whole.variants[v].input == input && whole.variants[v].output == output && whole.variants[v].side.at(other) == side)
+        return v;
+    throw std::runtime_error("no such arc");
+  }
+};
+
+}  // namespace
+
+BOOST_AUTO_TEST_SUITE(dcvs_cells)
+
+BOOST_AUTO_TEST_CASE(dcvs_card_reads) {
+  CellCard card = dcvs();
+  BOOST_REQUIRE(card.outputPair);
+  BOOST_CHECK_EQUAL(card.outputPair->first, "X");
+  BOOST_CHECK_EQUAL(card.pairs.size(), 2u);
+  BOOST_CHECK_EQUAL(*card.complement("XN"), "X");
+  BOOST_CHECK(!card.complement("A"));
+  BOOST_CHECK(!card.partner("X"));
+  BOOST_CHECK_EQUAL(card.grid.complementLoadPf.size(), 3u);
+  BOOST_CHECK_EQUAL(card.stated.complementIndex, 1u);
+  BOOST_CHECK_CLOSE(card.stated.complementLoadPf, 0.01, 1e-9);
+}
+
+BOOST_AUTO_TEST_CASE(complement_grid_needs_three_increasing_values) {
+  const std::string text = dcvsText();
+  const std::string values = "complement_load_pf = [0.0005, 0.01, 0.06]";
+  auto refused = [&](const std::string& to) { return messageOf([&] { parseCard(changed(text, values, to), "card"); }); };
+  BOOST_CHECK(has(refused("complement_load_pf = [0.0005, 0.01, 0.06, 0.1]"), "grid.complement_load_pf has 4 values, not 3"));
+  BOOST_CHECK(has(refused("complement_load_pf = [0.0005, 0.01]"), "grid.complement_load_pf has 2 values, not 3"));
+  BOOST_CHECK(has(refused("complement_load_pf = [0.0005, 0.01, 0.01]"), "grid.complement_load_pf does not increase"));
+  BOOST_CHECK(has(refused("complement_load_pf = [0.06, 0.01, 0.0005]"), "grid.complement_load_pf does not increase"));
+  BOOST_CHECK(has(refused("complement_load_pf = [0, 0.01, 0.06]"), "not a positive number"));
+  BOOST_CHECK(has(refused("complement_load_pf = 0.01"), "grid has no list complement_load_pf"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed(text, values + "\n", ""), "card"); }), "grid has no list complement_load_pf"));
+  BOOST_CHECK_NO_THROW(parseCard(changed(text, values, "complement_load_pf = [0.001, 0.01, 0.02]"), "card"));
+}
+
+BOOST_AUTO_TEST_CASE(stated_complement_load_must_be_on_its_grid) {
+  const std::string text = dcvsText();
+  const std::string stated = "complement_load_pf = 0.01\n";
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed(text, stated, "complement_load_pf = 0.0100001\n"), "card"); }),
+                  "stated.complement_load_pf = 0.0100001 is not a grid value"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed(text, stated, "complement_load_pf = 0.0012\n"), "card"); }),
+                  "stated.complement_load_pf = 0.0012 is not a grid value"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(changed(text, stated, ""), "card"); }), "stated has no complement_load_pf"));
+  BOOST_CHECK_EQUAL(parseCard(changed(text, stated, "complement_load_pf = 0.06\n"), "card").stated.complementIndex, 2u);
+}
+
+BOOST_AUTO_TEST_CASE(complement_keys_need_an_output_pair) {
+  const std::string inverterText = gateCard("em_inv_1", {"A"}, {{"Y", "!A"}});
+  const std::string loads = "load_pf = [0.0005, 0.0012, 0.003, 0.01, 0.022, 0.05, 0.11]\n";
+  BOOST_CHECK(has(messageOf([&] {
+                    parseCard(changed(inverterText, loads, loads + "complement_load_pf = [0.0005, 0.01, 0.06]\n"), "card");
+                  }),
+                  "grid.complement_load_pf needs a pair of outputs in pairs"));
+  BOOST_CHECK(has(messageOf([&] {
+                    parseCard(changed(inverterText, "frequency_mhz", "complement_load_pf = 0.01\nfrequency_mhz"), "card");
+                  }),
+                  "stated.complement_load_pf needs a pair of outputs in pairs"));
+  const std::string inputPairsOnly = R"(pairs = [["A", "AN"], ["B", "BN"]])";
+  BOOST_CHECK(has(messageOf([&] { parseCard(dcvsText("!(A ^ B)", inputPairsOnly), "card"); }),
+                  "grid.complement_load_pf needs a pair of outputs"));
+}
+
+BOOST_AUTO_TEST_CASE(paired_outputs_must_be_complements) {
+  BOOST_CHECK(has(messageOf([&] { parseCard(dcvsText("A ^ B"), "card"); }),
+                  "outputs X and XN are paired but are not complements: both are 0 with A = 0, AN = 1, B = 0, BN = 1"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(dcvsText("!A"), "card"); }),
+                  "not complements: both are 1 with A = 0, AN = 1, B = 1, BN = 0"));
+  // A and AN are never both 1 in a legal state, so this XN is still X's complement.
+  BOOST_CHECK_NO_THROW(parseCard(dcvsText("!(A ^ B) | (A & AN)"), "card"));
+}
+
+BOOST_AUTO_TEST_CASE(an_output_pair_holds_two_outputs_only) {
+  BOOST_CHECK(has(messageOf([&] { parseCard(dcvsText("!(A ^ B)", R"(pairs = [["A", "AN"], ["B", "BN"], ["X", "A"]])"), "card"); }),
+                  "A, which is not an output, cannot pair with output X"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(dcvsText("!(A ^ B)", R"(pairs = [["A", "X"], ["B", "BN"], ["AN", "XN"]])"), "card"); }),
+                  "X, which is not an input, cannot pair with input A"));
+  BOOST_CHECK(has(messageOf([&] {
+                    parseCard(dcvsText("!(A ^ B)", R"(pairs = [["A", "AN"], ["B", "BN"], ["X", "XN"], ["XN", "X"]])"), "card");
+                  }),
+                  "output XN is in two pairs"));
+  BOOST_CHECK(has(messageOf([&] {
+                    parseCard(gateCard("em_dcvs_buf2", {"A", "AN"}, {{"X", "A"}, {"XN", "!A"}, {"Y", "A"}, {"YN", "!A"}},
+                                       R"(pairs = [["A", "AN"], ["X", "XN"], ["Y", "YN"]])"),
+                              "card");
+                  }),
+                  "more than one pair of outputs"));
+  BOOST_CHECK(has(messageOf([&] {
+                    parseCard(gateCard("em_dcvs_buf3", {"A", "AN"}, {{"X", "A"}, {"XN", "!A"}, {"Y", "A"}},
+                                       R"(pairs = [["A", "AN"], ["X", "XN"]])"),
+                              "card");
+                  }),
+                  "output Y is outside the output pair"));
+  std::string tie = "name = \"em_conb_1\"\nkind = \"tie\"\nsummary = \"Tie\"\npairs = [[\"HI\", \"LO\"]]\n"
+                    "[[pin]]\nname = \"HI\"\ndirection = \"output\"\nfunction = \"1\"\n"
+                    "[[pin]]\nname = \"LO\"\ndirection = \"output\"\nfunction = \"0\"\n" + supplies;
+  BOOST_CHECK(has(messageOf([&] { parseCard(tie, "tie"); }), "a tie cell has no output pair"));
+}
+
+BOOST_AUTO_TEST_CASE(paired_decks_split_by_output) {
+  DcvsCase dcvs;
+  BOOST_REQUIRE_EQUAL(dcvs.decks.size(), 2u);
+  const Plan& x = dcvs.decks[0];
+  const Plan& xn = dcvs.decks[1];
+  BOOST_CHECK_EQUAL(x.output, "X");
+  BOOST_CHECK_EQUAL(xn.output, "XN");
+  BOOST_CHECK_EQUAL(x.firstArc, 0u);
+  BOOST_CHECK_EQUAL(xn.firstArc, 4u);
+  BOOST_CHECK_EQUAL(x.leakage.size(), 4u);
+  BOOST_CHECK(xn.leakage.empty());
+  for (const auto& variant : xn.variants) BOOST_CHECK_EQUAL(variant.complement, "X");
+  // 4 states of current and two levels; 4 arcs of 147 points, 2 edges and 7 measures.
+  BOOST_CHECK_EQUAL(x.expectedKeys().size(), 4u * 3u + 4u * 147u * 2u * 7u + 1u);
+  BOOST_CHECK_EQUAL(xn.expectedKeys().size(), 4u * 147u * 2u * 7u + 1u);
+  BOOST_CHECK_EQUAL(xn.describe(cubeKey(4, 3, 4, 2, "r", "p")),
+                    "settled level of X of A to XN, input rise, slew 0.1 ns, load 0.02 pF with X at 0.06 pF");
+  BOOST_CHECK(has(messageOf([&] { splitByOutput(makePlan(inverter(), typical())); }), "no output pair"));
+
+  std::string first = deckText(x, "/abs/em_dcvs_xor2_1.spice", dcvsPorts, "/pdk/sky130.lib.spice");
+  std::string second = deckText(xn, "/abs/em_dcvs_xor2_1.spice", dcvsPorts, "/pdk/sky130.lib.spice");
+  BOOST_CHECK(has(first, "* emchar: em_dcvs_xor2_1 at tt (tt_025C_1v80), output X\n"));
+  BOOST_CHECK(has(second, "), output XN\n.lib \"/pdk/sky130.lib.spice\" tt\n"));
+  BOOST_CHECK(has(first, "\nop\n"));
+  BOOST_CHECK(!has(second, "\nop\n"));
+  BOOST_CHECK(has(first, "* ARC 0: A to X"));
+  BOOST_CHECK(has(second, "* ARC 4: A to XN"));
+  BOOST_CHECK(!has(second, "* ARC 3:"));
+  BOOST_CHECK(has(first, "compose complement_loads values 5e-16 1e-14 6e-14\n"));
+  BOOST_CHECK(has(first, "    while k < 3\n"));
+  BOOST_CHECK(has(first, "      let hold = holds[point]\n"));
+  BOOST_CHECK(has(first, "      alter cx = $&load\n      alter cxn = $&complement_load\n"));
+  BOOST_CHECK(has(second, "      alter cxn = $&load\n      alter cx = $&complement_load\n"));
+  BOOST_CHECK(has(first, "      alter @van[pulse] = [ 1.8 0 $&rise_start"));
+  BOOST_CHECK(has(first, "meas tran n_f integ i(van) from=$&rise_end to=$&fall_end"));
+  BOOST_CHECK(has(first, "meas tran p_r find v(xn) at=$&rise_end"));
+  BOOST_CHECK(has(second, "echo \"emchar t 7 $&i $&j $&k f p $&p_f\""));
+  BOOST_CHECK(has(first, "tran $&step $&stop 0 $&step"));
+  BOOST_CHECK(has(first, "echo \"emchar end\""));
+}
+
+BOOST_AUTO_TEST_CASE(window_follows_both_loads) {
+  Plan plan = makePlan(dcvs(), typical());
+  // X at 0.5 fF with XN at 60 fF: the old window, on X's own load, closed 3.6 ns before XN settled.
+  Windows windows = plan.windows(3, 0, 2);
+  double hold = windows.riseEnd - windows.riseStart - windows.ramp;
+  BOOST_CHECK_CLOSE(hold, (1 + 60 * (0.0005 + 0.06)) * 1e-9, 1e-9);
+  BOOST_CHECK_CLOSE(hold - holdFor(0.0005), 3.6e-9, 1e-6);
+  BOOST_CHECK_CLOSE(windows.fallEnd - windows.fallStart, windows.ramp + hold, 1e-9);
+  BOOST_CHECK_CLOSE(plan.windows(3, 6, 0).riseEnd - plan.windows(3, 0, 0).riseEnd, 60 * (0.06 - 0.0005) * 1e-9, 1e-6);
+  std::string deck = deckText(splitByOutput(plan)[0], "/abs/x.spice", dcvsPorts, "m");
+  BOOST_CHECK(has(deck, "compose holds values 1.06e-09 1.63e-09 4.63e-09 1.102e-09 1.672e-09 4.672e-09 1.21e-09"));
+}
+
+BOOST_AUTO_TEST_CASE(slowest_side_state_wins_in_a_cube_in_either_order) {
+  for (int order = 0; order < 2; ++order) {
+    DcvsCase dcvs;
+    std::size_t slow = dcvs.arc("A", "X", order == 0);
+    std::size_t fast = dcvs.arc("A", "X", order != 0);
+    bool slowRises = dcvs.whole.variants[slow].follows;  // X's edge as A rises
+    dcvs.measures[cubeKey(slow, 1, 2, 2, "r", "d")] = 0.09e-9;
+    dcvs.measures[cubeKey(fast, 1, 2, 2, "r", "d")] = 0.07e-9;
+    dcvs.measures[cubeKey(slow, 1, 2, 2, "r", "s")] = 0.03e-9;
+    dcvs.measures[cubeKey(fast, 1, 2, 2, "r", "s")] = 0.04e-9;
+    CellModel model = dcvs.build();
+    const TimingArc& arc = model.arcs.at(0);
+    BOOST_REQUIRE_EQUAL(arc.input, "A");
+    BOOST_CHECK_EQUAL(arc.relatedOutput, "XN");
+    BOOST_CHECK(arc.sense == Sense::Non);
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellRiseCube : arc.cellFallCube)[1][2][2], 0.09, 1e-6);
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellFallCube : arc.cellRiseCube)[1][2][2], 0.07, 1e-6);
+    BOOST_CHECK_CLOSE((slowRises ? arc.riseTransitionCube : arc.fallTransitionCube)[1][2][2], 0.05, 1e-6);
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellRiseCube : arc.cellFallCube)[1][2][1], 0.05, 1e-6);
+    // The 2-D tables are the slice at the stated complement load, which the change missed.
+    BOOST_CHECK_CLOSE((slowRises ? arc.cellRise : arc.cellFall)[1][2], 0.05, 1e-6);
+  }
+}
+
+BOOST_AUTO_TEST_CASE(paired_energy_and_capacitance_by_hand) {
+  DcvsCase dcvs;
+  const std::size_t i = 3, j = 3, k = 1;  // the stated point: 0.1 ns, X at 10 fF, XN at 10 fF
+  std::size_t arc = dcvs.arc("A", "X", false);  // B low, so X follows A
+  std::size_t high = dcvs.whole.leakageIndex({{"A", true}, {"AN", false}, {"B", false}, {"BN", true}});
+  dcvs.measures["l " + std::to_string(high) + " i"] = -1e-10;  // 180 pW once A is high
+  dcvs.measures[cubeKey(arc, i, j, k, "r", "q")] = -25e-15;  // 45 fJ while X rises
+  dcvs.measures[cubeKey(arc, i, j, k, "f", "q")] = -20e-15;  // 36 fJ while X falls and XN rises
+  dcvs.measures[cubeKey(arc, i, j, 2, "f", "q")] = -90e-15;  // XN at 60 fF, outside the energy table
+  dcvs.measures[cubeKey(arc, i, j, k, "r", "c")] = -3.6e-15;  // A: 2 fF
+  dcvs.measures[cubeKey(arc, i, j, k, "f", "c")] = 3.24e-15;  // 1.8 fF
+  dcvs.measures[cubeKey(arc, i, j, k, "r", "n")] = 2.88e-15;  // AN falls: 1.6 fF
+  dcvs.measures[cubeKey(arc, i, j, k, "f", "n")] = -2.52e-15;  // AN rises: 1.4 fF
+  CellModel model = dcvs.build();
+  Windows windows = dcvs.whole.windows(i, j, k);
+  double window = windows.riseEnd - windows.riseStart;
+  BOOST_CHECK_CLOSE(window, windows.ramp + (1 + 60 * 0.02) * 1e-9, 1e-9);
+
+  const TimingArc& timing = model.arcs.at(0);
+  BOOST_REQUIRE_EQUAL(timing.input, "A");
+  BOOST_CHECK_CLOSE(timing.risePower[i][j], (45e-15 - 180e-12 * window - 0.01e-12 * 3.24) * 1e12, 1e-6);
+  BOOST_CHECK_CLOSE(timing.fallPower[i][j], (36e-15 - 0.01e-12 * 3.24) * 1e12, 1e-6);
+  BOOST_CHECK_EQUAL(timing.risePower.size(), 7u);
+  BOOST_CHECK_EQUAL(timing.risePower[0].size(), 7u);
+  BOOST_CHECK_CLOSE(model.capacitance.at("A").rise, 0.002, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("A").fall, 0.0018, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("AN").rise, 0.0014, 1e-6);
+  BOOST_CHECK_CLOSE(model.capacitance.at("AN").fall, 0.0016, 1e-6);
+
+  // The slowest arc is A to X (every delay ties, the first wins); a period holds both edges, and
+  // the CV2 of X's load and of XN's, each rising once.
+  BOOST_CHECK_EQUAL(model.figures.arcInput, "A");
+  BOOST_CHECK_EQUAL(model.figures.arcOutput, "X");
+  double leakage = (180e-12 + 0) / 2;
+  double cycle = (timing.risePower[i][j] + timing.fallPower[i][j]) * 1e-12 + 0.02e-12 * 3.24 + leakage * 10e-9;
+  BOOST_CHECK_CLOSE(model.figures.cycleEnergyFj, cycle * 1e15, 1e-6);
+}
+
+BOOST_AUTO_TEST_CASE(partner_inputs_take_the_tables_with_their_own_sense) {
+  DcvsCase dcvs;
+  CellModel model = dcvs.build();
+  BOOST_REQUIRE_EQUAL(model.arcs.size(), 8u);
+  BOOST_CHECK_EQUAL(model.arcs[1].input, "AN");
+  BOOST_CHECK_EQUAL(model.arcs[1].mirrorOf, "A");
+  BOOST_CHECK(model.arcs[1].sense == Sense::Non);
+  BOOST_CHECK(model.arcs[1].cellRiseCube == model.arcs[0].cellRiseCube);
+
+  CellCard mux = parseCard(
+      "name = \"em_dcvs_mux2_1\"\nkind = \"combinational\"\nsummary = \"Mux\"\n"
+      "pairs = [[\"A0\", \"A0N\"], [\"A1\", \"A1N\"], [\"S\", \"SN\"], [\"X\", \"XN\"]]\n"
+      "[[pin]]\nname = \"A0\"\ndirection = \"input\"\n[[pin]]\nname = \"A0N\"\ndirection = \"input\"\n"
+      "[[pin]]\nname = \"A1\"\ndirection = \"input\"\n[[pin]]\nname = \"A1N\"\ndirection = \"input\"\n"
+      "[[pin]]\nname = \"S\"\ndirection = \"input\"\n[[pin]]\nname = \"SN\"\ndirection = \"input\"\n"
+      "[[pin]]\nname = \"X\"\ndirection = \"output\"\nfunction = \"(A0 & !S) | (A1 & S)\"\n"
+      "[[pin]]\nname = \"XN\"\ndirection = \"output\"\nfunction = \"!((A0 & !S) | (A1 & S))\"\n" +
+          supplies + dcvsGrid,
+      "mux");
+  Plan whole = makePlan(mux, typical());
+  Measures measures;
+  for (const auto& deck : splitByOutput(whole))
+    for (const auto& [key, value] : cleanMeasures(deck)) measures[key] = value;
+  CellModel model2 = buildModel(whole, measures, 6.0);
+  std::map<std::string, Sense> toX;
+  for (const auto& arc : model2.arcs)
+    if (arc.output == "X") toX[arc.input] = arc.sense;
+  BOOST_CHECK(toX.at("A0") == Sense::Positive);
+  BOOST_CHECK(toX.at("A0N") == Sense::Negative);
+  BOOST_CHECK(toX.at("S") == Sense::Non);
+  BOOST_CHECK(toX.at("SN") == Sense::Non);
+}
+
+BOOST_AUTO_TEST_CASE(paired_limits_hold) {
+  DcvsCase dcvs;
+  std::size_t arc = dcvs.arc("B", "X", true);  // A high, so X falls as B rises and XN rises
+  const std::string partner = cubeKey(arc, 2, 5, 2, "r", "p");
+  dcvs.measures[partner] = 1.8 * (1 - 0.0199);
+  BOOST_CHECK_NO_THROW(dcvs.build());
+  dcvs.measures[partner] = 1.8 * (1 - 0.0201);
+  BOOST_CHECK(has(messageOf([&] { dcvs.build(); }),
+                  "settled level of XN of B to X, input rise, slew 0.05 ns, load 0.035 pF with XN at 0.06 pF is 1.76382 V"));
+  DcvsCase own;
+  own.measures[cubeKey(arc, 2, 5, 2, "r", "v")] = 1.8 * 0.0201;
+  BOOST_CHECK(has(messageOf([&] { own.build(); }), "not within 2% of vdd of 0 V"));
+  DcvsCase missing;
+  missing.measures.erase(cubeKey(5, 0, 6, 0, "f", "s"));
+  BOOST_CHECK(has(messageOf([&] { missing.build(); }),
+                  "output slew of A to XN, input fall, slew 0.01 ns, load 0.06 pF with X at 0.0005 pF has no value"));
+}
+
+BOOST_AUTO_TEST_CASE(missing_or_garbled_cube_measure_fails) {
+  DcvsCase dcvs;
+  const Plan& xn = dcvs.decks[1];
+  std::string good = logOf(cleanMeasures(xn));
+  BOOST_CHECK_EQUAL(readMeasures(xn, good).size(), xn.expectedKeys().size());
+  const std::string key = cubeKey(4, 3, 4, 2, "r", "d");
+  const std::string line = "emchar " + key + " 5e-11\n";
+  BOOST_REQUIRE(has(good, line));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, "")); }),
+                  "delay of A to XN, input rise, slew 0.1 ns, load 0.02 pF with X at 0.06 pF has no value"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, "emchar " + key + "\n")); }), "has no value"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, "emchar " + key + " 5e-1.1\n")); }),
+                  "reads '5e-1.1', which is not a number"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, line + line)); }), "printed twice"));
+  // A 2-D key, a third index past the grid and an arc of the other deck are refused.
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, line + "emchar t 4 3 4 r d 5e-11\n")); }),
+                  "unexpected line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, line + "emchar t 4 3 4 3 r d 5e-11\n")); }),
+                  "unexpected line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, line + "emchar t 0 3 4 2 r d 5e-11\n")); }),
+                  "unexpected line"));
+  BOOST_CHECK(has(messageOf([&] { readMeasures(xn, changed(good, line, line + "emchar l 0 i -1e-12\n")); }),
+                  "unexpected line"));
+}
+
+BOOST_AUTO_TEST_CASE(paired_views) {
+  DcvsCase dcvs;
+  std::size_t arc = dcvs.arc("A", "X", false);
+  dcvs.measures[cubeKey(arc, 6, 6, 2, "r", "s")] = 1.7e-9;  // the largest slew sits off the stated slice
+  dcvs.measures[cubeKey(arc, 3, 3, 1, "r", "d")] = 0.12e-9;
+  CellModel model = dcvs.build();
+  std::string liberty = libertyText("emcasc__tt", typical(), {model}, "emchar");
+  BOOST_CHECK(has(liberty, "lu_table_template (\"emcasc_delay_7x7x3\") {\n"
+                           "    variable_1 : input_net_transition;\n"
+                           "    variable_2 : total_output_net_capacitance;\n"
+                           "    variable_3 : related_out_total_output_net_capacitance;\n"));
+  BOOST_CHECK(has(liberty, "    index_3 (\"1, 2, 3\");\n"));
+  BOOST_CHECK(has(liberty, "        related_pin : \"A\";\n        related_output_pin : \"XN\";\n"));
+  BOOST_CHECK(has(liberty, "        related_pin : \"BN\";\n        related_output_pin : \"X\";\n"));
+  BOOST_CHECK(has(liberty, "cell_rise (\"emcasc_delay_7x7x3\")"));
+  BOOST_CHECK(has(liberty, "fall_transition (\"emcasc_delay_7x7x3\")"));
+  BOOST_CHECK(has(liberty, "index_3 (\"0.0005, 0.01, 0.06\");"));
+  BOOST_CHECK(has(liberty, "rise_power (\"emcasc_energy_7x7\")"));
+  BOOST_CHECK(!has(liberty, "cell_rise (\"emcasc_delay_7x7\")"));
+  BOOST_CHECK(has(liberty, "max_transition : 1.7;"));
+  std::size_t xPin = liberty.find("pin (\"X\")");
+  std::size_t xnPin = liberty.find("pin (\"XN\")");
+  BOOST_REQUIRE(xPin != std::string::npos && xnPin != std::string::npos);
+  BOOST_CHECK(has(liberty.substr(xnPin), "max_capacitance : 0.06;"));
+  BOOST_CHECK(has(liberty.substr(xnPin), "max_transition : 0.05;"));
+  // 49 rows of three values in each of four tables of eight arcs
+  std::size_t rows = 0;
+  for (std::size_t at = liberty.find("\"0.05, 0.05, 0.05\""); at != std::string::npos;
+       at = liberty.find("\"0.05, 0.05, 0.05\"", at + 1))
+    ++rows;
+  BOOST_CHECK_GT(rows, 8u * 4u * 49u - 8u);
+  BOOST_CHECK(!has(libertyText("emcasc__tt", typical(), {buildModel(makePlan(inverter(), typical()),
+                                                                     cleanMeasures(makePlan(inverter(), typical())), 3.2844)},
+                               "emchar"),
+                   "7x7x3"));
+
+  std::string verilog = verilogText(model, "emchar", "lib/emcasc__tt.lib");
+  BOOST_CHECK(has(verilog, "assign X = (powered && (A ^ AN) && (B ^ BN)) ? (A ^ B) : 1'bx;"));
+  BOOST_CHECK(has(verilog, "assign XN = (powered && (A ^ AN) && (B ^ BN)) ? ~(A ^ B) : 1'bx;"));
+  BOOST_CHECK(has(verilog, "(A => X) = (0.1200, 0.0500);"));
+  BOOST_CHECK(has(verilog, "(AN => X) = (0.1200, 0.0500);"));
+  BOOST_CHECK(has(verilog, "(BN => XN) = (0.0500, 0.0500);"));
+
+  std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
+  BOOST_CHECK(has(sheet, "build/char/tt/em_dcvs_xor2_1/X/deck.sp and build/char/tt/em_dcvs_xor2_1/XN/deck.sp"));
+  BOOST_CHECK(has(sheet, "at 0.1 ns input slew, X at 10 fF with XN at 10 fF."));
+  BOOST_CHECK(has(sheet, "XN at each of 0.5, 10, 60 fF, the third index of the Liberty tables"));
+  BOOST_CHECK(has(sheet, "Delay, output rising (ps), XN at 60 fF at tt"));
+  BOOST_CHECK(has(sheet, "Energy, output rising (fJ), XN at 10 fF at tt"));
+  BOOST_CHECK(!has(sheet, "Energy, output rising (fJ), XN at 60 fF"));
+  BOOST_CHECK(has(sheet, "## AN to X\n\nThe arc is non_unate. AN switches with A in every transient"));
+  BOOST_CHECK(has(sheet, "| D, A to X | ps | 120.00 (rise) |"));
 }
 
 BOOST_AUTO_TEST_SUITE_END()

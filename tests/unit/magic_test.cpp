@@ -9,7 +9,8 @@ using namespace boost::polygon::operators;
 
 namespace {
 
-// A contact is written once, on its home plane, and stands for its other layer too.
+// A contact is written once, on its home plane, and stands for its other layer too. An mcon
+// stacked on a licon is written as viali, on the locali plane, above the licon's own tile.
 Region drawnOn(const Cell& cell, const std::string& plane) {
   if (plane == "well") return cell.region("nwell");
   if (plane == "active") {
@@ -18,7 +19,7 @@ Region drawnOn(const Cell& cell, const std::string& plane) {
     area += cell.region("poly");
     return area;
   }
-  if (plane == "locali") return cell.region("li1") - cell.region("licon1");
+  if (plane == "locali") return (cell.region("li1") - cell.region("licon1")) + cell.region("mcon");
   if (plane == "metal1") return cell.region("met1") - cell.region("mcon");
   return cell.region("met2");
 }

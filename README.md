@@ -42,8 +42,9 @@ signoff/emcasc.toml bound the current at 1 pA and require both ties.
 
 emchar reads a TOML card for each cell in cells/ and the corners of
 signoff/emcasc.limits.toml. For each cell with logic and each corner it writes one ngspice deck
-(two for a flip-flop, one for each clock edge) that loads the kit's models once and runs every
-leakage state, arc, table point and setup and hold search from a `.control` loop, and it runs
+(two for a flip-flop, one for each clock edge, and two for a DCVS cell, one for each output)
+that loads the kit's models once and runs every leakage state, arc, table point and setup and
+hold search from a `.control` loop, and it runs
 the decks in parallel, one ngspice thread each, in build/char/CORNER/CELL. A failed measure, an ngspice error, a deck that stops or a number that
 does not parse ends the run with the cell, corner and measure named, and no Liberty is written.
 doc/characterisation.rst gives the measures, the limits, the second simulation and the CI
