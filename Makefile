@@ -3,13 +3,14 @@ MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 VIEWS ?= gds,mag,lef
+VIEW_CELLS ?=
 CMAKE_DIR = build/cmake
 CELLS = $(shell $(CMAKE_DIR)/emgen --list)
 CONFIG = signoff/emcasc.toml
 MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 LOGIC_CELLS = $(basename $(notdir $(shell grep -l -E '^kind = "(combinational|tie|flop)"' cells/*.toml)))
 
-.PHONY: all build views lib copy-views cycle unit block xor outline signoff check pending clean
+.PHONY: all build views lib copy-views cycle related-load unit block xor outline signoff check pending clean
 
 all:
 	$(MAKE) --no-print-directory views
@@ -24,9 +25,10 @@ build: $(CMAKE_DIR)/CMakeCache.txt
 	cmake --build $(CMAKE_DIR) -j $(JOBS)
 
 # VIEWS
+# VIEW_CELLS names the cells to write, all of them when empty.
 views: $(CMAKE_DIR)/CMakeCache.txt
 	cmake --build $(CMAKE_DIR) -j $(JOBS) --target emgen
-	$(CMAKE_DIR)/emgen --out build --views $(VIEWS)
+	$(CMAKE_DIR)/emgen --out build --views $(VIEWS) $(foreach cell,$(VIEW_CELLS),--cell $(cell))
 
 # CHARACTERISATION
 # emchar simulates the netlists that signoff extracts, so that both see the same parasitics.
@@ -49,6 +51,13 @@ cycle:
 	$(PYTHON) tests/checks/cycle_check.py tt
 	$(PYTHON) tests/checks/cycle_check.py ss
 
+# OpenSTA's delay for X of em_dcvs_xor2_1 against XN's load, beside the table and a fresh
+# ngspice run of the extracted cell.
+related-load:
+	$(PYTHON) tests/checks/related_load_check.py --liberty build/lib/emcasc__tt.lib \
+	  --netlist build/extracted/em_dcvs_xor2_1.spice --models $(MODELS) --corner tt \
+	  --pending signoff/pending --out build/related_load
+
 # BLOCK
 block:
 	@PYTHON=$(PYTHON) block/build.sh
@@ -68,7 +77,7 @@ xor:
 
 # Stands in for signoff's size rows, which measure the bounding box of every layer.
 outline:
-	$(PYTHON) tests/checks/outline_check.py signoff/emcasc.limits.toml build/gds $(CELLS)
+	$(PYTHON) tests/checks/outline_check.py signoff/emcasc.limits.toml build/gds $(CELLS) --pending signoff/pending
 
 # SIGN-OFF
 signoff:
@@ -80,7 +89,7 @@ pending:
 
 check:
 	@rm -f build/stages.txt; status=0; \
-	for stage in build unit views lib cycle block xor outline signoff; do \
+	for stage in build unit views lib cycle related-load block xor outline signoff; do \
 	  scripts/stage $$stage $(MAKE) --no-print-directory $$stage || { status=1; break; }; \
 	done; \
 	echo; echo "STAGE WALL TIMES"; cat build/stages.txt; echo; \

@@ -54,6 +54,12 @@ kept every delay within 0.1% and every slew within 1.3%. A step of exactly 2 ps 
 at some corners of a flop's data waveform ("timestep too small" at the data source), where
 1.999 ps did not.
 
+A card may set a longer step (grid.max_step_ps), at most a third of its fastest input ramp,
+for a cell whose outputs never switch as fast as the inverter's. The DCVS cards set 4.999 ps,
+and their cards give the comparison with 1.999 ps that benches/review/dcvs_step_compare.sh
+makes. At 4.999 ps em_inv_1's fastest output slew (8 ps) moved by 6.4%, so its card keeps the
+default.
+
 =====================  ==================================================================
 Figure                 Measure
 =====================  ==================================================================
@@ -93,8 +99,13 @@ em_dcvs_xor2_1 rose from B in 253 ps, 372 ps and 915 ps with XN at 0.5, 10 and 6
 of slew, X at 10 fF). Each table point of a paired output is therefore a triple of input slew,
 own load and complement load, and in that transient the arc's output carries its own load while
 the partner carries the complement load. Both loads are charged
-within every edge's window, so the window's settling time is 1 ns + 60 ns/pF times the sum of
-the two loads, and both outputs must end within 2% of vdd of their rails. The partner input's
+within every edge's window, so the window's settling time is 1 ns + 80 ns/pF times the sum of
+the two loads, and both outputs must end within 2% of vdd of their rails. The rate is higher
+than a single output's 60 ns/pF because the output rises through a cross-coupled pfet of the
+least width. At ss (1.60 V, 100 C), X of em_dcvs_xor2_1 rose into 60 fF when B fell with A
+high, with XN at 0.5 fF and 0.01 ns of slew, and came within 2% of vdd 4.95 ns after the edge
+began, where 60 ns/pF would close the window at 4.65 ns (benches/review/dcvs_xor2_settle.sp on
+the extracted netlist). The partner input's
 charge is integrated in the same transient and gives its pin capacitance.
 
 - Delay and slew tables are 7 by 7 by 3 (template emcasc_delay_7x7x3), whose third index,
@@ -286,14 +297,13 @@ about 45 minutes, against the plan's 12 minutes for all 12 cells. The row budget
 stays on signoff/pending until em_detff_1's own decks are timed and the characterisation fits
 the CI budget.
 
-The DCVS cells are not drawn either. Their tt decks were run on 2026-12-20 from the schematics
-(cells/em_dcvs_xor2_1.cdl and cells/em_dcvs_mux2_1.cdl given as the netlists, so no wire
-resistance), one emchar call for each cell with --jobs 2, not pinned. During the em_dcvs_xor2_1
-run three other ngspice processes shared the machine's eight processors. OpenSTA read each
-Liberty with no warning and Yosys read it.
+The DCVS cells' decks were first run on 2026-12-20 from the schematics (cells/em_dcvs_xor2_1.cdl
+and cells/em_dcvs_mux2_1.cdl given as the netlists, so no wire resistance), one emchar call for
+each cell with --jobs 2, not pinned, with 60 fF as the last load and the 1.999 ps step. OpenSTA
+read each Liberty with no warning and Yosys read it.
 
 =============================================  ==========  ==========
-Deck at tt                                     Transients  Wall time
+Deck at tt, schematic                          Transients  Wall time
 =============================================  ==========  ==========
 em_dcvs_xor2_1, X (and 4 leakage states)       588         227.5 s
 em_dcvs_xor2_1, XN                             588         231.5 s
@@ -301,8 +311,10 @@ em_dcvs_mux2_1, X (and 8 leakage states)       882         308.7 s
 em_dcvs_mux2_1, XN                             882         307.4 s
 =============================================  ==========  ==========
 
-emchar took 3 min 52 s of wall time and 7 min 36 s of processor time for em_dcvs_xor2_1, and
-5 min 9 s and 10 min 13 s for em_dcvs_mux2_1. Each deck runs 147 transients for each side state
-of its output's arcs (4 for the XOR, 6 for the multiplexer). If ss takes as long as tt, as it
-did for em_detff_1, the two cells come to about 18 minutes on two cores before any cost of
-extracted wire resistance.
+On the extracted netlist, 21 transients of em_dcvs_xor2_1's X deck at tt (0.1 ns of slew, every
+load pair) took 16.3 s of ngspice's analysis time against 7.9 s on the schematic. A `make lib` with
+--jobs 8 on this machine, with the 80 ns/pF window, ran the eight DCVS decks in 408 to 628 s
+each, 70 minutes of processor time. The cards then took 35 fF as the last load and a 4.999 ps
+step, and the next `make lib` (--jobs 8, three other ngspice processes on the machine) ran them
+in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. The lib
+stage in build/stages.txt gives the time on CI's two cores.

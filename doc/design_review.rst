@@ -465,3 +465,105 @@ the key mapping to Liberty's constraints. Two points were reasoned and not run. 
 energy subtracts the leakage of the state after the bit is stored while Q still holds the old
 bit, about 0.01 fJ. The clock pin's energy with Q holding and the output's energy related to
 the clock may count the clock's own charge twice in a power tool, which depends on the tool.
+
+
+Review of the DCVS gates
+------------------------
+
+One reviewer was given the requirements of em_dcvs_xor2_1 and em_dcvs_mux2_1, the plan's DCVS
+section and the amendment on the complement's load, and the extracted netlists, and ran its own
+ngspice benches at tt, ss (1.60 V, 100 C), sf and fs (1.60 V, -40 C and 100 C). In its block
+bench each complement came from an extracted em_inv_1 driven by the true input, each input net
+carried 2 fF and each output drove an em_inv_1 beside its load. The decks of findings 39 and
+41, and of the fs figures of finding 38, are kept in benches/review/dcvs_review, read
+build/extracted and were run again from there with the same figures. The other figures are the
+reviewer's runs, which are not kept. Two findings of our own runs come first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 36
+     - A paired output did not settle within its window at ss
+     - breaks a requirement
+     - 80 ns/pF of window for a paired output
+     - `make lib` at ss, benches/review/dcvs_xor2_settle.sp
+   * - 37
+     - The fault patch left a met1 notch
+     - wrong layout
+     - A met1 block over the notch, a vertical mcon pad
+     - The fault xor2_pfet_gates_swapped (lvs passes, logic fails)
+   * - 38
+     - The issue's sf is not the weak pull-down corner
+     - degrades
+     - The sizing study runs fs at -40 C and 100 C as well
+     - benches/review/dcvs_sizing.sh, doc/dcvs.rst
+   * - 39
+     - OpenSTA times X as if XN were unloaded
+     - blocks the mission
+     - None in this library
+     - `make related-load`, open as sta:related_output_load
+   * - 40
+     - The rising slew at the last load passed the slew grid
+     - degrades
+     - The last load is 35 fF
+     - `make lib` (max_transition of X and XN at ss)
+   * - 41
+     - XN dips when A and B rise together
+     - cosmetic
+     - None
+     - benches/review/dcvs_review/both_sfm40_x0.5_xn0.5.sp
+   * - 42
+     - 1.3 kOhm of extracted diffusion feeds the pfets' sources
+     - degrades
+     - None, the tables include it
+     - benches/review/dcvs_review/partner_ss100_x10_xn0.5.sp
+
+36. With 1 ns + 60 ns/pF of window for the sum of both loads, the first `make lib` stopped at
+    ss: X of em_dcvs_xor2_1, rising into 60 fF through the least-width pfet with XN at 0.5 fF,
+    stood at 1.563 V at the window's end, short of 2% of vdd from the rail. In
+    benches/review/dcvs_xor2_settle.sp it came within 2% of vdd 4.95 ns after B's edge began,
+    against a window of 4.65 ns. A paired output now gets 80 ns/pF, and the second `make lib`
+    ran at both corners with its settled-level checks.
+37. The first form of the fault patch ran X's met1 over g1's contact and left notches of 0.005
+    and 0.12 um beside D1's line and XN's riser, which Magic's full rules reported as met1.2.
+    The patch now fills the first with one block of met1 and turns the second mcon's pad
+    upright, and the patched copy passes drc and lvs and fails logic.
+38. In this kit's models sf has the fast nfets and fs the slow ones. With W 0.57 um and Vgs =
+    Vds = 1.6 V at -40 C, the nfet_01v8_lvt gave 293 uA at sf and 229 uA at fs, the pfet_01v8
+    of W 0.42 um 32.3 uA and 65.2 uA. With XN held at 0 V so that X's pfet is fully on, the
+    tree held X at 0.185 V at sf and 100 C, 0.254 V at ss and 0.377 V at fs and 100 C
+    (ratio_dc_fs_100.sp gives 0.377 V, and 0.869 V with AN at 1.2 V). A study at ss and sf
+    alone would miss the weakest corner, so the sizing study runs fs as well, and doc/dcvs.rst
+    takes its margin from fs at 100 C.
+39. At ss with X at 10 fF, X rose from A in 427 ps with XN at 0.5 fF and in 1530 ps with XN at
+    60 fF (partner_ss100_x10_xn0.5.sp and _xn60.sp). OpenSTA 3.1.0 reads the third index but
+    looks it up with XN's load at zero, so it would report the first figure for both. The third
+    axis stays, the check `make related-load` shows the miss at tt on every `make check`, and
+    the row sta:related_output_load keeps it open. signoff's arcs check loads both outputs and
+    reads the table at both loads, and passed.
+40. With 60 fF as the last load the rising slew of X reached 2.1 ns at ss in the first `make
+    lib`, past the 1.5 ns top of the slew grid, so a gate driven at the last load would be timed
+    by extrapolation. Both cards now end at 35 fF, which is also max_capacitance.
+41. At sf and -40 C with 0.5 fF on each output, A and B rising together with their complements
+    from em_inv_1 pulled XN from 1.60 V down to 0.586 V, and it recovered. This is the hazard of
+    any XOR whose inputs move together, and costs energy only.
+42. Magic's extraction puts 1302.85 Ohm between VPWR's contact and each pfet's source (Rw4 and
+    Rw5 of em_dcvs_xor2_1). Made 1 Ohm in a copy of the netlist, they moved X's rise from A at
+    ss with X at 10 fF and XN at 0.5 fF from 427.1 ps to 409.2 ps, 4.4%. The layout is kept,
+    and the 4.4% is in every table, because emchar simulates the same extraction.
+
+The reviewer found no functional fault. Over 60 runs of em_dcvs_xor2_1 and 24 of em_dcvs_mux2_1
+(360 edges each; the multiplexer with 0.5 fF and 10 fF on both outputs only) at the corners above, with loads from 0.5 fF to 60 fF on either output and
+ramps of 0.1 ns and 1.5 ns, every edge ended in the right state, both outputs were never high
+together, and both were low together for at most 2.64 ns (sf, -40 C, 60 fF on each). In the
+multiplexer an unselected data input moved XN by at most 0.48 V and S with A0 equal to A1 by
+0.02 V. Between complement loads of 10 fF and 60 fF, linear interpolation predicted the
+simulated X delays at 20 fF and 35 fF within 3.1% at fs and 100 C. Leakage of em_dcvs_xor2_1
+was 0.16 nA at ss and 100 C and 7.97 nA at fs and 100 C. These runs are the reviewer's own and
+are not kept in the repository.

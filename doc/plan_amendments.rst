@@ -44,10 +44,14 @@ Characterisation
 These amend the sections Characterisation and DCVS gates.
 
 - The X rise of a DCVS gate waits for XN to fall, so its delay grows with the load on XN. Each
-  DCVS output arc therefore has three-dimensional delay, slew and energy tables, indexed by
-  input slew, the output's own load and the complementary output's load
-  (related_out_total_output_net_capacitance). OpenSTA then sees both loads, and signoff's arcs
-  check simulates each point at the loads that the table states. The kit comparison benches load
+  DCVS output arc therefore has three-dimensional delay and slew tables, indexed by input slew,
+  the output's own load and the complementary output's load
+  (related_out_total_output_net_capacitance, named by related_output_pin). Its energy tables
+  stay two-dimensional, at the card's stated complement load, because OpenSTA 3.1.0 stops
+  report_power with "unsupported table axes" on a power table with that axis. OpenSTA 3.1.0
+  reads the third index but looks delay and slew up with the partner's load at zero, so it
+  times an output as if its partner were unloaded; `make related-load` shows this at one
+  point and the row sta:related_output_load keeps it open. The kit comparison benches load
   both outputs with 10 fF.
 - A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
   of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output

@@ -145,6 +145,13 @@ em_fill_2   2      2.1896       none
 em_conb_1   3      3.2844       nfet_01v8_lvt, pfet_01v8
 ==========  =====  ===========  ==========================
 
+The DCVS gates em_dcvs_xor2_1 and em_dcvs_mux2_1 are 10 sites (10.948 um2) each, and
+doc/dcvs.rst describes them. Their six nfets share one strip 0.57 um wide, whose gate contacts
+sit in a band from 1.32 to 1.49 um, above the input band of the table above. Their implant edge
+is therefore raised to 1.60 um (licon.9 above that band), and their p diffusion starts at
+1.725 um (psd.5a). Beside a cell whose edge is 1.245 um, nsdm and psdm meet in a step at the
+shared side edge without overlapping, and signoff's abutment check passes every pair and flip.
+
 em_inv_1 has an nfet of W 0.54 um and a pfet of W 0.775 um, both with L 0.15 um. Its gate runs
 on the middle track. A is reached at (0.69, 0.85) and (0.69, 1.19),
 and Y at x = 1.15 on every free track.

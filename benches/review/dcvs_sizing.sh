@@ -7,7 +7,7 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 out=build/review/dcvs_sizing
 jobs_at_once=3
 gates=(xor2 mux2)
-candidates=(0.42 0.54 0.615)
+candidates=(0.42 0.54 0.57 0.615)
 pfet_w=0.42
 
 # CORNERS
@@ -60,7 +60,7 @@ for run in "${runs[@]}"; do
   while [ "$(jobs -rp | wc -l)" -ge "$jobs_at_once" ]; do
     wait -n || true
   done
-  (cd "$run" && timeout 900 ngspice -b deck.sp > run.log 2>&1 || true) &
+  (cd "$run" && ngspice -b deck.sp > run.log 2>&1 || true) &
 done
 wait
 end=$(date +%s)

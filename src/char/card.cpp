@@ -340,10 +340,18 @@ CellCard parseCard(const std::string& text, const std::string& source) {
     for (const auto& [table, where] : {std::make_pair(grid, "grid"), std::make_pair(stated, "stated")})
       if (!card.outputPair && table->get("complement_load_pf"))
         fail(source, std::string(where) + ".complement_load_pf needs a pair of outputs in pairs");
-    checkKeys(*grid, {"slew_ns", "load_pf", "complement_load_pf"}, "grid.", source);
+    checkKeys(*grid, {"slew_ns", "load_pf", "complement_load_pf", "max_step_ps"}, "grid.", source);
     checkKeys(*stated, {"slew_ns", "load_pf", "complement_load_pf", "frequency_mhz"}, "stated.", source);
     card.grid.slewNs = requireIncreasing(*grid, "slew_ns", 7, source);
     card.grid.loadPf = requireIncreasing(*grid, "load_pf", 7, source);
+    // At least three steps span the fastest input ramp, whose 20% to 80% slew is 60% of it.
+    if (grid->get("max_step_ps")) {
+      card.grid.maxStepNs = requireNumber(*grid, "max_step_ps", "grid", source) * 1e-3;
+      const double fastestRampNs = card.grid.slewNs.front() / 0.6;
+      if (card.grid.maxStepNs > fastestRampNs / 3)
+        fail(source, "grid.max_step_ps is more than a third of the fastest input ramp (" +
+                         std::to_string(fastestRampNs * 1e3 / 3) + " ps)");
+    }
     card.stated.slewNs = requireNumber(*stated, "slew_ns", "stated", source);
     card.stated.loadPf = requireNumber(*stated, "load_pf", "stated", source);
     card.stated.frequencyMhz = requireNumber(*stated, "frequency_mhz", "stated", source);

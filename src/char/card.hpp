@@ -32,10 +32,18 @@ struct SupplyPin {
   std::string type;  // primary_power, primary_ground, nwell, pwell
 };
 
+// ngspice's own step control passes over fast edges when the step may grow to the ramp, and
+// 2 ps keeps every delay of em_inv_1 within 0.1% and every slew within 1.3% of a 0.5 ps run.
+// At exactly 2 ps, ngspice stopped at a flop's PWL corner ("timestep too small" at the data
+// source, its last step shrunk to 1e-24 s), and 1.999 ps passed the same transient. A card may
+// set a longer step for a cell whose outputs never switch as fast (grid.max_step_ps).
+constexpr double defaultMaxStepNs = 0.001999;
+
 struct Grid {
   std::vector<double> slewNs;
   std::vector<double> loadPf;
   std::vector<double> complementLoadPf;  // 3 values, on the partner output; cells with an output pair only
+  double maxStepNs = defaultMaxStepNs;   // ngspice's largest time step in every transient
 };
 
 // Where the datasheet, the pin capacitance and the Verilog delays are read.

@@ -185,7 +185,7 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
          << indent << "let rise_end = rise_start + ramp + hold\n"
          << indent << "let fall_end = rise_end + ramp + hold\n"
          << indent << "let stop = fall_end + 1e-12\n"
-         << indent << "let step = " << deckNumber(maxStepNs * 1e-9) << "\n"
+         << indent << "let step = " << deckNumber(card.grid.maxStepNs * 1e-9) << "\n"
          << indent << "alter c" << out << " = $&load\n";
     if (paired) deck << indent << "alter c" << lower(variant.complement) << " = $&complement_load\n";
     deck << indent << "alter @" << source(variant.input) << "[pulse] = [ 0 " << deckNumber(vdd)

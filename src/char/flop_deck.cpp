@@ -131,7 +131,9 @@ class FlopDeck {
     out_ << pwl(dataSource(), {{"0", "0"}, {"$&t_du", "0"}, {"$&t_due", v}, {"$&t_dw", v}, {"$&t_dwe", "0"}});
   }
 
-  void transient(double stepNs = maxStepNs) {
+  void transient() { transient(card_.grid.maxStepNs); }
+
+  void transient(double stepNs) {
     out_ << "tran " << deckNumber(stepNs * 1e-9) << " $&stop 0 " << deckNumber(stepNs * 1e-9) << "\n";
   }
 
@@ -157,7 +159,7 @@ class FlopDeck {
       pads();
       out_ << pwl(clockSource(), {{"0", before}, {"1e-09", before}, {deckNumber(1e-9 + ramp), after}});
       out_ << pwl(dataSource(), {{"0", level}});
-      out_ << "tran " << deckNumber(maxStepNs * 1e-9) << " 5e-09 0 " << deckNumber(maxStepNs * 1e-9) << "\n";
+      out_ << "tran " << deckNumber(card_.grid.maxStepNs * 1e-9) << " 5e-09 0 " << deckNumber(card_.grid.maxStepNs * 1e-9) << "\n";
       out_ << "let supply = " << power_ << (nwell_.empty() ? "" : " + " + nwell_) << "\n";
       out_ << "meas tran leak avg supply from=4e-09 to=5e-09\n";
       out_ << "meas tran level find " << output_ << " at=5e-09\n";

@@ -162,8 +162,11 @@ Windows Plan::windows(std::size_t slewIndex, std::size_t loadIndex, std::size_t 
   Windows windows;
   windows.ramp = card.grid.slewNs.at(slewIndex) / slewShare * 1e-9;
   double load = card.grid.loadPf.at(loadIndex);
-  if (paired()) load += card.grid.complementLoadPf.at(complementIndex);
   double hold = holdFor(load);
+  if (paired()) {
+    load += card.grid.complementLoadPf.at(complementIndex);
+    hold = (settleFloorNs + pairedSettleNsPerPf * load) * 1e-9;
+  }
   windows.riseStart = rampStartNs * 1e-9;
   windows.riseEnd = windows.riseStart + windows.ramp + hold;
   windows.fallStart = windows.riseEnd;

@@ -68,12 +68,9 @@ constexpr double slewShare = 0.6;
 constexpr double rampStartNs = 0.1;
 constexpr double settleFloorNs = 1.0;
 constexpr double settleNsPerPf = 60.0;
-
-// ngspice's own step control passes over fast edges when the step may grow to the ramp, and
-// 2 ps keeps every delay within 0.1% and every slew within 1.3% of a 0.5 ps run. At exactly
-// 2 ps, ngspice stopped at a flop's PWL corner ("timestep too small" at the data source, its
-// last step shrunk to 1e-24 s), and 1.999 ps passed the same transient.
-constexpr double maxStepNs = 0.001999;
+// A paired output rises through a least-width cross-coupled pfet. At ss, X of em_dcvs_xor2_1
+// took 4.95 ns to come within 2% of vdd into 60 fF, where 60 ns/pF gave it 4.65 ns.
+constexpr double pairedSettleNsPerPf = 80.0;
 
 Plan makePlan(const CellCard& card, const Corner& corner);
 

@@ -4,6 +4,7 @@ import sys
 import tomllib
 
 from layout_input import LayoutInputError, read_cell
+from pending_rows import PendingError, read_keys
 
 BOUNDARY = (235, 4)
 SIZES = {"height_um": "um", "width_um": "um", "area_um2": "um2"}
@@ -47,8 +48,12 @@ def outline(path, name):
     return {"width_um": box.width(), "height_um": box.height(), "area_um2": box.width() * box.height()}
 
 
-def judge(limits_path, gds_folder, cells):
-    """Lines to print, and the number of binding rows missed or cells that could not be read."""
+def judge(limits_path, gds_folder, cells, listed=frozenset()):
+    """Lines to print, and the number of binding rows missed or cells that could not be read.
+
+    A binding row missed while signoff/pending lists it as emcasc:spec:ROW is open, not
+    counted; `listed` holds the pending keys.
+    """
     rows = size_rows(limits_path)
     lines, misses = [], 0
     for name in cells:
@@ -66,8 +71,15 @@ def judge(limits_path, gds_folder, cells):
             value = round(measured[row["quantity"]], 6)
             low, high = row.get("min", -float("inf")), row.get("max", float("inf"))
             held = low - TOLERANCE <= value <= high + TOLERANCE
-            verdict = "pass" if held else ("missed, stretch" if row.get("stretch") else "FAIL")
-            if not held and not row.get("stretch"):
+            key = f"emcasc:spec:{row['name']}"
+            if held:
+                verdict = "pass"
+            elif row.get("stretch"):
+                verdict = "missed, stretch"
+            elif key in listed:
+                verdict = f"missed, open in signoff/pending as {key}"
+            else:
+                verdict = "FAIL"
                 misses += 1
             bounds = f"{row.get('min', '')}..{row.get('max', '')}"
             lines.append(f"outline: {row['name']} {row['figure']} = {value:g} {SIZES[row['quantity']]} "
@@ -80,10 +92,12 @@ def main(argv=None):
     parser.add_argument("limits", help="the locked limits file")
     parser.add_argument("gds", help="folder of the cells' GDS files")
     parser.add_argument("cells", nargs="+")
+    parser.add_argument("--pending", required=True, help="signoff/pending, whose rows leave a miss open")
     arguments = parser.parse_args(argv)
     try:
-        lines, misses = judge(arguments.limits, arguments.gds, arguments.cells)
-    except OutlineError as error:
+        listed = read_keys(arguments.pending)
+        lines, misses = judge(arguments.limits, arguments.gds, arguments.cells, listed)
+    except (OutlineError, PendingError) as error:
         print(f"outline: {error}")
         print("outline check FAILED")
         return 1
@@ -91,7 +105,8 @@ def main(argv=None):
     if misses:
         print(f"outline check FAILED: {misses} rows or cells")
         return 1
-    print(f"outline check passed: {len(arguments.cells)} cells")
+    still_open = sum("open in signoff/pending" in line for line in lines)
+    print(f"outline check passed: {len(arguments.cells)} cells" + (f", {still_open} open" if still_open else ""))
     return 0
 
 

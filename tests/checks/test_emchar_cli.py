@@ -231,8 +231,8 @@ class Emchar(unittest.TestCase):
 
     def test_dcvs_cell_missing_a_measure_stops_the_run(self):
         project = DcvsProject(self, drop="t 7 6 6 2 f p")
-        self.assertRefused(project.run(), "settled level of X of B to XN, input fall, slew 1.5 ns, load 0.06 pF with X at "
-                                          "0.06 pF has no value", project)
+        self.assertRefused(project.run(), "settled level of X of B to XN, input fall, slew 1.5 ns, load 0.035 pF with X at "
+                                          "0.035 pF has no value", project)
 
     def test_bad_options_stop_the_run(self):
         project = Project(self, echo(TIE_LOG))

@@ -57,8 +57,8 @@ class OutlineTest(unittest.TestCase):
             cell.shapes(layout.layer(*layer)).insert(db.Box(*box))
         layout.write(os.path.join(self.folder.name, name + ".gds"))
 
-    def run_check(self, *cells):
-        return outline_check.judge(self.limits, self.folder.name, list(cells))
+    def run_check(self, *cells, listed=frozenset()):
+        return outline_check.judge(self.limits, self.folder.name, list(cells), listed)
 
     def test_exact_height_and_area_pass(self):
         self.write("em_probe", [((235, 4), (0, 0, 1380, 2380)), ((68, 20), (0, -240, 1380, 240))])
@@ -116,7 +116,38 @@ class OutlineTest(unittest.TestCase):
             stream.write("[[spec]\nname = ")
         with self.assertRaises(outline_check.OutlineError):
             self.run_check("em_probe")
-        self.assertEqual(outline_check.main([self.limits, self.folder.name, "em_probe"]), 1)
+        self.assertEqual(outline_check.main([self.limits, self.folder.name, "em_probe",
+                                             "--pending", self.pending("")]), 1)
+
+    def pending(self, text):
+        path = os.path.join(self.folder.name, "pending")
+        with open(path, "w") as stream:
+            stream.write(text)
+        return path
+
+    def test_listed_binding_miss_is_open(self):
+        self.write("em_probe", [((235, 4), (0, 0, 1580, 2380))])
+        lines, misses = self.run_check("em_probe", listed={"emcasc:spec:em_probe_area"})
+        self.assertEqual(misses, 0, lines)
+        self.assertTrue(any("em_probe_area " in line and "open in signoff/pending" in line for line in lines))
+
+    def test_another_row_listed_leaves_the_miss_failing(self):
+        self.write("em_probe", [((235, 4), (0, 0, 1580, 2380))])
+        self.assertEqual(self.run_check("em_probe", listed={"emcasc:spec:em_probe_height"})[1], 1)
+        self.assertEqual(self.run_check("em_probe", listed={"em_probe_area"})[1], 1)
+
+    def test_main_reads_pending(self):
+        self.write("em_probe", [((235, 4), (0, 0, 1580, 2380))])
+        arguments = [self.limits, self.folder.name, "em_probe", "--pending"]
+        self.assertEqual(outline_check.main(arguments + [self.pending("")]), 1)
+        listed = self.pending("# open\nemcasc:spec:em_probe_area  1.580 um wide, over the row\n")
+        self.assertEqual(outline_check.main(arguments + [listed]), 0)
+
+    def test_missing_or_garbled_pending_fails(self):
+        self.write("em_probe", [((235, 4), (0, 0, 1380, 2380))])
+        arguments = [self.limits, self.folder.name, "em_probe", "--pending"]
+        self.assertEqual(outline_check.main(arguments + [os.path.join(self.folder.name, "absent")]), 1)
+        self.assertEqual(outline_check.main(arguments + [self.pending("emcasc:spec:em_probe_area\n")]), 1)
 
 
 if __name__ == "__main__":

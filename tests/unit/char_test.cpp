@@ -308,6 +308,24 @@ BOOST_AUTO_TEST_CASE(ports_come_from_the_subckt_line) {
   BOOST_CHECK(has(messageOf([&] { subcktPorts(netlist, "em_buf_4"); }), "no .subckt em_buf_4"));
 }
 
+BOOST_AUTO_TEST_CASE(time_step_defaults_and_may_grow_to_a_third_of_the_fastest_ramp) {
+  std::string text = gateCard("em_inv_1", {"A"}, {{"Y", "!A"}});
+  std::vector<std::string> ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+  BOOST_CHECK(has(deckText(makePlan(inverter(), typical()), "x", ports, "m"), "let step = 1.999e-12\n"));
+  auto withStep = [&](const std::string& step) {
+    std::string card = text;
+    card.replace(card.find("[stated]"), 8, "max_step_ps = " + step + "\n\n[stated]");
+    return card;
+  };
+  // The fastest slew is 10 ps, a ramp of 16.67 ps, so the limit is 5.556 ps.
+  CellCard longer = parseCard(withStep("4.999"), "card");
+  BOOST_CHECK(has(deckText(makePlan(longer, typical()), "x", ports, "m"), "let step = 4.999e-12\n"));
+  BOOST_CHECK_NO_THROW(parseCard(withStep("5.55"), "card"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(withStep("5.56"), "card"); }), "more than a third of the fastest input ramp"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(withStep("0"), "card"); }), "max_step_ps is not a positive number"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(withStep("\"5\""), "card"); }), "max_step_ps is not a positive number"));
+}
+
 BOOST_AUTO_TEST_CASE(deck_runs_every_point_from_one_model_load) {
   Plan plan = makePlan(inverter(), typical());
   std::string deck = deckText(plan, "/abs/em_inv_1.spice", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"}, "/pdk/sky130.lib.spice");
@@ -978,15 +996,16 @@ BOOST_AUTO_TEST_CASE(paired_decks_split_by_output) {
 
 BOOST_AUTO_TEST_CASE(window_follows_both_loads) {
   Plan plan = makePlan(dcvs(), typical());
-  // X at 0.5 fF with XN at 60 fF: the old window, on X's own load, closed 3.6 ns before XN settled.
+  // X at 0.5 fF with XN at 60 fF: a window on X's own load alone would close 4.8 ns before
+  // XN settles.
   Windows windows = plan.windows(3, 0, 2);
   double hold = windows.riseEnd - windows.riseStart - windows.ramp;
-  BOOST_CHECK_CLOSE(hold, (1 + 60 * (0.0005 + 0.06)) * 1e-9, 1e-9);
-  BOOST_CHECK_CLOSE(hold - holdFor(0.0005), 3.6e-9, 1e-6);
+  BOOST_CHECK_CLOSE(hold, (1 + 80 * (0.0005 + 0.06)) * 1e-9, 1e-9);
+  BOOST_CHECK_CLOSE(hold - holdFor(0.0005), 4.81e-9, 1e-6);
   BOOST_CHECK_CLOSE(windows.fallEnd - windows.fallStart, windows.ramp + hold, 1e-9);
-  BOOST_CHECK_CLOSE(plan.windows(3, 6, 0).riseEnd - plan.windows(3, 0, 0).riseEnd, 60 * (0.06 - 0.0005) * 1e-9, 1e-6);
+  BOOST_CHECK_CLOSE(plan.windows(3, 6, 0).riseEnd - plan.windows(3, 0, 0).riseEnd, 80 * (0.06 - 0.0005) * 1e-9, 1e-6);
   std::string deck = deckText(splitByOutput(plan)[0], "/abs/x.spice", dcvsPorts, "m");
-  BOOST_CHECK(has(deck, "compose holds values 1.06e-09 1.63e-09 4.63e-09 1.102e-09 1.672e-09 4.672e-09 1.21e-09"));
+  BOOST_CHECK(has(deck, "compose holds values 1.08e-09 1.84e-09 5.84e-09 1.136e-09 1.896e-09 5.896e-09 1.28e-09"));
 }
 
 BOOST_AUTO_TEST_CASE(slowest_side_state_wins_in_a_cube_in_either_order) {
@@ -1029,7 +1048,7 @@ BOOST_AUTO_TEST_CASE(paired_energy_and_capacitance_by_hand) {
   CellModel model = dcvs.build();
   Windows windows = dcvs.whole.windows(i, j, k);
   double window = windows.riseEnd - windows.riseStart;
-  BOOST_CHECK_CLOSE(window, windows.ramp + (1 + 60 * 0.02) * 1e-9, 1e-9);
+  BOOST_CHECK_CLOSE(window, windows.ramp + (1 + 80 * 0.02) * 1e-9, 1e-9);
 
   const TimingArc& timing = model.arcs.at(0);
   BOOST_REQUIRE_EQUAL(timing.input, "A");

@@ -1,0 +1,23 @@
+"""Reads signoff/pending, where each open item is a row: a key, then its reason."""
+import os
+
+
+class PendingError(Exception):
+    pass
+
+
+def read_keys(path):
+    """The set of keys of the rows in `path`; a missing file or a row with no reason fails."""
+    if not os.path.isfile(path):
+        raise PendingError(f"missing {path}")
+    keys = set()
+    with open(path) as stream:
+        for number, line in enumerate(stream, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            fields = text.split(None, 1)
+            if len(fields) < 2:
+                raise PendingError(f"{path}:{number}: row {fields[0]} has no reason")
+            keys.add(fields[0])
+    return keys

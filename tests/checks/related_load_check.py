@@ -1,0 +1,330 @@
+"""Shows at one point that OpenSTA's delay for X of em_dcvs_xor2_1 grows when only XN's load
+grows, and that OpenSTA, the Liberty table and a fresh ngspice run of the extracted cell agree.
+
+The point is B to X rising at 0.1 ns of input slew with X at 10 fF, and XN at the first and
+last complement loads of the card (0.5 fF and 35 fF). Each delay is the slower of the two
+side states, as in emchar's tables: B rising with A low, and B falling with A high.
+
+The OpenSTA items are open while signoff/pending lists sta:related_output_load; the table
+items stand in for signoff's arcs check on the third index and are never open.
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+from pending_rows import PendingError, read_keys
+
+CELL = "em_dcvs_xor2_1"
+PIN = "X"
+PARTNER = "XN"
+INPUT = "B"
+SLEW_NS = 0.1
+LOAD_PF = 0.01
+COMPLEMENT_PF = (0.0005, 0.035)
+STA_LIMIT = 0.05    # the issue's bar for OpenSTA against ngspice
+TABLE_LIMIT = 0.02  # emchar's table against the second run of the same netlist
+STA_ROW = "sta:related_output_load"
+PORTS = ["A", "AN", "B", "BN", "VGND", "VNB", "VPB", "VPWR", "X", "XN"]
+
+
+class CheckError(Exception):
+    pass
+
+
+# LIBERTY
+def group_body(text, start):
+    """The text between the brace that opens at or after `start` and its partner."""
+    opening = text.find("{", start)
+    if opening < 0:
+        raise CheckError("unbalanced Liberty group")
+    depth = 0
+    for index in range(opening, len(text)):
+        if text[index] == "{":
+            depth += 1
+        elif text[index] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[opening + 1:index]
+    raise CheckError("unbalanced Liberty group")
+
+
+def groups(text, kind):
+    """(argument, body) of each group `kind (argument) { ... }` at any depth of `text`."""
+    found = []
+    for match in re.finditer(r"\b" + kind + r"\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{", text):
+        found.append((match.group(1), group_body(text, match.end() - 1)))
+    return found
+
+
+def numbers(text, line):
+    values = []
+    for word in text.replace("\\", " ").replace('"', " ").replace(",", " ").split():
+        try:
+            values.append(float(word))
+        except ValueError as error:
+            raise CheckError(f"{line}: {word!r} is not a number") from error
+    return values
+
+
+def attribute(body, name):
+    match = re.search(r"\b" + name + r"\s*:\s*\"?([^\";]*)\"?\s*;", body)
+    return match.group(1).strip() if match else None
+
+
+def read_table(liberty_text, cell=CELL, pin=PIN, related=INPUT, partner=PARTNER, group="cell_rise"):
+    """(index_1, index_2, index_3, value) of the arc's 3-D table; value(i, j, k) looks it up."""
+    cells = [body for name, body in groups(liberty_text, "cell") if name == cell]
+    if len(cells) != 1:
+        raise CheckError(f"the Liberty has {len(cells)} cells named {cell}")
+    pins = [body for name, body in groups(cells[0], "pin") if name == pin]
+    if len(pins) != 1:
+        raise CheckError(f"{cell} has {len(pins)} pins named {pin}")
+    arcs = [body for _, body in groups(pins[0], "timing")
+            if attribute(body, "related_pin") == related and attribute(body, "related_output_pin") == partner]
+    if len(arcs) != 1:
+        raise CheckError(f"{cell}/{pin} has {len(arcs)} timing groups from {related} with "
+                         f"related_output_pin {partner}")
+    tables = groups(arcs[0], group)
+    if len(tables) != 1:
+        raise CheckError(f"{cell}/{pin} from {related} has {len(tables)} {group} tables")
+    body = tables[0][1]
+    indices = []
+    for name in ("index_1", "index_2", "index_3"):
+        match = re.search(name + r"\s*\(([^)]*)\)", body)
+        if not match:
+            raise CheckError(f"{cell}/{pin} {group} has no {name}")
+        indices.append(numbers(match.group(1), f"{group} {name}"))
+    match = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
+    if not match:
+        raise CheckError(f"{cell}/{pin} {group} has no values")
+    rows = [numbers(row, f"{group} values") for row in re.findall(r'"([^"]*)"', match.group(1))]
+    first, second, third = indices
+    if len(rows) != len(first) * len(second) or any(len(row) != len(third) for row in rows):
+        raise CheckError(f"{cell}/{pin} {group} values are not {len(first)} x {len(second)} x {len(third)}")
+
+    def value(i, j, k):
+        return rows[i * len(second) + j][k]
+
+    return first, second, third, value
+
+
+def grid_index(values, wanted, name):
+    for index, value in enumerate(values):
+        if abs(value - wanted) <= 1e-9 * max(1.0, abs(wanted)):
+            return index
+    raise CheckError(f"{wanted:g} is not a point of {name} ({', '.join(f'{v:g}' for v in values)})")
+
+
+def operating_point(liberty_text):
+    voltage, temperature = attribute(liberty_text, "nom_voltage"), attribute(liberty_text, "nom_temperature")
+    if voltage is None or temperature is None:
+        raise CheckError("the Liberty has no nom_voltage or nom_temperature")
+    return float(voltage), float(temperature)
+
+
+# OPENSTA
+def sta_script(liberty, complement_pf):
+    netlist = (f"module related_load (a, an, b, bn, x, xn);\n  input a, an, b, bn;\n  output x, xn;\n"
+               f"  {CELL} u (.A(a), .AN(an), .B(b), .BN(bn), .X(x), .XN(xn));\nendmodule\n")
+    script = [f"read_liberty {liberty}", "read_verilog related_load.v", "link_design related_load",
+              f"set_input_transition {SLEW_NS} [all_inputs]", f"set_load {LOAD_PF} [get_ports x]"]
+    for load in complement_pf:
+        script += [f"set_load {load} [get_ports xn]", f'puts "related_load xn {load}"',
+                   f"report_dcalc -from u/{INPUT} -to u/{PIN} -digits 6"]
+    return netlist, "\n".join(script) + "\n"
+
+
+def parse_sta(text, complement_pf):
+    """The slower X rising delay from B, in ns, for each complement load, from report_dcalc."""
+    delays = {}
+    for section in re.split(r"^related_load xn ", text, flags=re.M)[1:]:
+        try:
+            load = float(section.split()[0])
+        except (IndexError, ValueError) as error:
+            raise CheckError(f"cannot read the load in {section[:40]!r}") from error
+        # report_dcalc prints each arc it times as a block: a header such as "B ^ -> X ^",
+        # the table, "Delay = 0.25" and the slew, then a line of dots.
+        rising = []
+        for block in re.split(r"^\.{10,}\s*$", section, flags=re.M):
+            header = re.search(r"^\s*(\w+) ([v^]) -> (\w+) ([v^])\s*$", block, re.M)
+            if not header or header.group(1) != INPUT or header.group(3) != PIN or header.group(4) != "^":
+                continue
+            delay = re.search(r"^\s*Delay\s*=\s*(\S+)\s*$", block, re.M)
+            if not delay:
+                raise CheckError(f"OpenSTA printed no delay for {header.group(0).strip()}")
+            try:
+                rising.append(float(delay.group(1)))
+            except ValueError as error:
+                raise CheckError(f"OpenSTA printed delay {delay.group(1)!r}") from error
+        if not rising:
+            raise CheckError(f"OpenSTA printed no {INPUT} to {PIN} rising delay with XN at {load:g} pF")
+        delays[load] = max(rising)
+    missing = [load for load in complement_pf if load not in delays]
+    if missing:
+        raise CheckError(f"OpenSTA printed nothing with XN at {', '.join(f'{m:g}' for m in missing)} pF")
+    return delays
+
+
+def run_sta(liberty, folder):
+    netlist, script = sta_script(os.path.abspath(liberty), COMPLEMENT_PF)
+    with open(os.path.join(folder, "related_load.v"), "w") as stream:
+        stream.write(netlist)
+    with open(os.path.join(folder, "related_load.tcl"), "w") as stream:
+        stream.write(script)
+    try:
+        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "related_load.tcl"], cwd=folder,
+                              capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CheckError("sta is not on PATH") from error
+    with open(os.path.join(folder, "sta.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^(Error|Critical)", done.stdout + done.stderr, re.M):
+        raise CheckError(f"sta failed (rc {done.returncode}); see {folder}/sta.log")
+    return parse_sta(done.stdout, COMPLEMENT_PF)
+
+
+# NGSPICE
+def spice_deck(netlist, models, corner, vdd, temperature, complement_pf):
+    """One deck, one transient per side state and complement load; delays echoed in ns."""
+    ramp = SLEW_NS / 0.6 * 1e-9  # a linear full-swing ramp whose 20-80% slew is SLEW_NS
+    lines = [f"* related_load_check: {CELL} {INPUT} to {PIN} rising, {corner}",
+             f'.lib "{os.path.abspath(models)}" {corner}', f".temp {temperature:g}",
+             f'.include "{os.path.abspath(netlist)}"',
+             f"vvpwr vpwr 0 {vdd:g}", "vvgnd vgnd 0 0", f"vvpb vpb 0 {vdd:g}", "vvnb vnb 0 0",
+             "va a 0 0", "van an 0 0",
+             f"vb b 0 pulse(0 {vdd:g} 1n {ramp:.6g} {ramp:.6g} 5n 20n)",
+             f"vbn bn 0 pulse({vdd:g} 0 1n {ramp:.6g} {ramp:.6g} 5n 20n)",
+             f"cx x 0 {LOAD_PF * 1e-12:g}", f"cxn xn 0 {COMPLEMENT_PF[0] * 1e-12:g}",
+             "xdut a an b bn vgnd vnb vpb vpwr x xn " + CELL, "", ".control", "set num_threads=1",
+             "option noinit"]
+    half = vdd / 2
+    for k, load in enumerate(complement_pf):
+        lines.append(f"alter cxn = {load * 1e-12:g}")
+        # B rises with A low, then B falls with A high; X rises in both.
+        for side, (a_level, edge) in enumerate(((0, "rise"), (vdd, "fall"))):
+            start = 0 if edge == "rise" else vdd
+            lines += [f"alter @va[dc] = {a_level:g}", f"alter @van[dc] = {vdd - a_level:g}",
+                      f"alter @vb[pulse] = [ {start:g} {vdd - start:g} 1n {ramp:.6g} {ramp:.6g} 5n 20n ]",
+                      f"alter @vbn[pulse] = [ {vdd - start:g} {start:g} 1n {ramp:.6g} {ramp:.6g} 5n 20n ]",
+                      "tran 1p 4n 0 1p",
+                      f"meas tran d{k}{side} trig v(b) val={half:g} {edge}=1 targ v(x) val={half:g} rise=1",
+                      f"let ns = d{k}{side} * 1e9", f'echo "related_load {k} {side} $&ns"', "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_spice(text, complement_pf):
+    """The slower of the two side states' X rising delays, in ns, for each complement load."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("related_load "):
+            fields = line.split()
+            try:
+                k, side, value = int(fields[1]), int(fields[2]), float(fields[3])
+            except (IndexError, ValueError) as error:
+                raise CheckError(f"ngspice printed {line!r}") from error
+            found[(k, side)] = value
+    delays = {}
+    for k, load in enumerate(complement_pf):
+        pair = [found.get((k, side)) for side in (0, 1)]
+        if None in pair:
+            raise CheckError(f"ngspice measured no X rise with XN at {load:g} pF")
+        if min(pair) <= 0:
+            raise CheckError(f"ngspice measured a delay of {min(pair):g} ns with XN at {load:g} pF")
+        delays[load] = max(pair)
+    return delays
+
+
+def run_spice(netlist, models, corner, vdd, temperature, folder):
+    with open(os.path.join(folder, "deck.sp"), "w") as stream:
+        stream.write(spice_deck(netlist, models, corner, vdd, temperature, COMPLEMENT_PF))
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CheckError("ngspice is not on PATH") from error
+    with open(os.path.join(folder, "run.log"), "w") as stream:
+        stream.write(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise CheckError(f"ngspice failed (rc {done.returncode}); see {folder}/run.log")
+    return parse_spice(done.stdout, COMPLEMENT_PF)
+
+
+# JUDGEMENT
+def judge(table, sta, spice, listed):
+    """Lines to print and the number of failures; each argument maps complement load to ns."""
+    low, high = COMPLEMENT_PF
+    items = []  # (name, held, open while STA_ROW is listed)
+    for load in COMPLEMENT_PF:
+        for name, value, limit, may_be_open in (("table", table[load], TABLE_LIMIT, False),
+                                                ("OpenSTA", sta[load], STA_LIMIT, True)):
+            error = abs(value - spice[load]) / spice[load]
+            items.append((f"{name} {1000 * value:.1f} ps against ngspice {1000 * spice[load]:.1f} ps "
+                          f"with XN at {1000 * load:g} fF: {100 * error:.1f}% (limit {100 * limit:g}%)",
+                          error <= limit, may_be_open))
+    items.append((f"ngspice's delay grows with XN's load: {1000 * spice[low]:.1f} ps to {1000 * spice[high]:.1f} ps",
+                  spice[high] > spice[low], False))
+    items.append((f"OpenSTA's delay grows with XN's load: {1000 * sta[low]:.1f} ps to {1000 * sta[high]:.1f} ps",
+                  sta[high] > sta[low], True))
+    lines, failures = [], 0
+    open_items = [held for _, held, may_be_open in items if may_be_open]
+    for text, held, may_be_open in items:
+        if held:
+            verdict = "pass"
+        elif may_be_open and STA_ROW in listed:
+            verdict = f"missed, open in signoff/pending as {STA_ROW}"
+        else:
+            verdict = "FAIL"
+            failures += 1
+        lines.append(f"related load: {text}: {verdict}")
+    if STA_ROW in listed and all(open_items):
+        lines.append(f"related load: every OpenSTA item passes, so {STA_ROW} must leave signoff/pending: FAIL")
+        failures += 1
+    return lines, failures
+
+
+def table_delays(liberty_text):
+    first, second, third, value = read_table(liberty_text)
+    i = grid_index(first, SLEW_NS, "index_1 (input slew)")
+    j = grid_index(second, LOAD_PF, "index_2 (own load)")
+    return {load: value(i, j, grid_index(third, load, "index_3 (complement load)")) for load in COMPLEMENT_PF}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--liberty", required=True)
+    parser.add_argument("--netlist", required=True, help="the extracted netlist that emchar simulated")
+    parser.add_argument("--models", required=True)
+    parser.add_argument("--corner", required=True, help="the models' section, e.g. tt")
+    parser.add_argument("--pending", required=True)
+    parser.add_argument("--out", required=True, help="run folder, emptied of this check's files")
+    arguments = parser.parse_args(argv)
+    try:
+        listed = read_keys(arguments.pending)
+        for path in (arguments.liberty, arguments.netlist, arguments.models):
+            if not os.path.isfile(path):
+                raise CheckError(f"missing {path}")
+        with open(arguments.liberty) as stream:
+            liberty_text = stream.read()
+        table = table_delays(liberty_text)
+        vdd, temperature = operating_point(liberty_text)
+        os.makedirs(arguments.out, exist_ok=True)
+        sta = run_sta(arguments.liberty, arguments.out)
+        spice = run_spice(arguments.netlist, arguments.models, arguments.corner, vdd, temperature, arguments.out)
+        lines, failures = judge(table, sta, spice, listed)
+    except (CheckError, PendingError) as error:
+        print(f"related load: {error}")
+        print("related load check FAILED")
+        return 1
+    print("\n".join(lines))
+    if failures:
+        print(f"related load check FAILED: {failures} items")
+        return 1
+    still_open = sum("open in signoff/pending" in line for line in lines)
+    print(f"related load check passed, {still_open} open" if still_open else "related load check passed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

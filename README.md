@@ -5,9 +5,10 @@ dual-edge flip-flop with DCVS gates for a dual-rail datapath, on its own 2.38 um
 site). Every layout is drawn by our C++17 generator, emgen, every timing and power view comes
 from our characteriser, emchar, and every view is rebuilt from source and judged by `signoff`.
 
-The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1 and em_fill_2.
-doc/template.rst gives the row and the cells, and signoff/pending lists every cell, figure and
-check that is not met yet.
+The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1, em_fill_2 and the DCVS
+gates em_dcvs_xor2_1 and em_dcvs_mux2_1. doc/template.rst gives the row and the cells,
+doc/dcvs.rst the DCVS gates, and signoff/pending lists every cell, figure and check that is
+not met yet.
 
 ## Commands
 
@@ -18,7 +19,8 @@ check that is not met yet.
 | `make copy-views` | copies those into lib/, verilog/ and doc/datasheets/, to be committed |
 | `make cycle` | checks em_inv_1's Liberty and datasheet against a separate whole-period simulation at tt and ss |
 | `make block` | places, routes and streams the block em_proof into build/block |
-| `make check` | builds and runs the unit tests, writes the views, characterises, runs the cycle check, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml`, then prints the wall time of each stage and signoff/pending |
+| `make related-load` | times X of em_dcvs_xor2_1 in OpenSTA with XN at 0.5 fF and at 60 fF, against the Liberty table and a fresh ngspice run of the extracted cell |
+| `make check` | builds and runs the unit tests, writes the views, characterises, runs the cycle check and the related-load check, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml`, then prints the wall time of each stage and signoff/pending |
 
 `make check` is the test command. CI runs it through .ci/run on a fresh clone with an empty HOME.
 
@@ -53,10 +55,10 @@ which signoff's rebuilt check holds them to.
 
 ## Block
 
-`make block` places and routes em_proof (block/proof.v), a small structural design of em_inv_1
-and em_conb_1, with our own OpenROAD script block/flow.tcl. It reads the sky130hd platform's
+`make block` places and routes em_proof (block/proof.v), a small structural design of em_inv_1,
+em_conb_1, em_dcvs_xor2_1 and em_dcvs_mux2_1, with our own OpenROAD script block/flow.tcl. It reads the sky130hd platform's
 technology LEF where it lies under `$FLOW_HOME`, then lef/em7t.lef and the cells' LEF from
-build/lef. Four em7t rows of 44 sites get em_tap_1 at both ends and every 14 um along each
+build/lef. Four em7t rows of 52 sites get em_tap_1 at both ends and every 14 um along each
 pair of rows that shares an n-well, met1 rails under met4 straps, placed cells and em_fill_2
 and em_fill_1 in the gaps, and are routed on met1 to met4. block/stream.py then
 writes the GDS from the DEF with KLayout, taking each cell's layout from build/gds. The target
@@ -87,7 +89,8 @@ The machine must provide these, on PATH or where named:
 | klayout, with the Python module in `$PYTHON_EXE` | the XOR test, the outline check and the block's GDS |
 | ngspice | emchar, the cycle check, signoff's simulations and the supply bench |
 | openroad | the block flow |
-| python3 | the supply bench and the cycle check |
+| sta (OpenSTA) | the related-load check |
+| python3 | the supply bench, the cycle check and the related-load check |
 | sky130A under `$PDK_ROOT` | the process kit |
 | the sky130hd platform under `$FLOW_HOME` | the technology LEF and layer map of the block flow |
 
@@ -111,7 +114,7 @@ serves no magic package, and its netgen-lvs (1.5.133) is older than the machine'
 | lib, verilog, doc/datasheets | committed Liberty, Verilog models and datasheets, written by emchar |
 | signoff | emcasc.toml, the locked emcasc.limits.toml, pending |
 | benches | the supply bench of the cells with no logic |
-| benches/review | study decks of the plan's reviews and of em_conb_1's start |
-| tests | unit tests, the XOR test, the outline check, the cycle check, fault patches |
+| benches/review | study decks of the plan's reviews, of em_conb_1's start and of the DCVS gates' sizing |
+| tests | unit tests, the XOR test, the outline check, the cycle check, the related-load check, fault patches |
 | tests/cases | inputs we wrote for the tests, such as the cycle check's deck |
-| doc | template.rst, characterisation.rst, plan_amendments.rst, design_review.rst |
+| doc | template.rst, dcvs.rst, characterisation.rst, plan_amendments.rst, design_review.rst |
