@@ -113,7 +113,11 @@ charge is integrated in the same transient and gives its pin capacitance.
   group's related_output_pin. Each entry takes the slowest side state, as in a 2-D table.
 - Energy tables stay 7 by 7 and are taken at the stated complement load, because OpenSTA 3.1.0
   stops report_power with "Critical 226 ... InternalPower.cc line 166, unsupported table axes"
-  on a power table with a related_out_total_output_net_capacitance axis.
+  on a power table with a related_out_total_output_net_capacitance axis. The energy then
+  falls short when the partner is heavier. With 35 fF on both outputs and 10 ps of slew,
+  signoff's arcs check found 148 fJ for em_dcvs_xor2_1 at tt in the table and 202.6 fJ in
+  ngspice, beyond leakage and the load's CV², and passed the item. The row
+  sta:related_output_power keeps this open.
 - An edge's energy is the supplies' energy over its window, less the final state's leakage over
   the window and less the CV² of the output load that rises, which is the arc's own load when
   its output rises and the stated complement load when the partner rises. P holds the CV² of
@@ -316,5 +320,6 @@ load pair) took 16.3 s of ngspice's analysis time against 7.9 s on the schematic
 --jobs 8 on this machine, with the 80 ns/pF window, ran the eight DCVS decks in 408 to 628 s
 each, 70 minutes of processor time. The cards then took 35 fF as the last load and a 4.999 ps
 step, and the next `make lib` (--jobs 8, three other ngspice processes on the machine) ran them
-in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. The lib
-stage in build/stages.txt gives the time on CI's two cores.
+in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. In
+.ci/run on a fresh clone of commit 56deb6d, pinned to two cores, the lib stage took 861.7 s
+and the whole run 18 min 36 s.

@@ -22,7 +22,7 @@ otherwise.
 Circuits
 --------
 
-==============  =====================  ===========  =============  ==================
+==============  =====================  ==========================  ==================
 Device          em_dcvs_xor2_1         em_dcvs_mux2_1              W / L (um)
 ==============  =====================  ==========================  ==================
 bottom pair     B to NB, BN to NBN     S to NS, SN to NSN          0.57 / 0.15
@@ -47,10 +47,11 @@ width at each corner below. Each deck has three parts.
 - The width margin: the holding pfet's width is bisected, 12 steps from 0.42 um to 4 um, for
   the width at which that output reaches half the supply. The margin is that width over
   0.42 um.
-- Sixteen transitions, every input edge in every side state, in which each complement is made
-  by an em_inv_1 from the true input, so that it arrives one inverter delay late. The outputs
-  carry 10 fF, and in the second eight the output that rises carries 60 fF. Every output must
-  end within 10% of its rail.
+- Transitions of every input edge in every side state that moves the output (8 for the XOR,
+  12 for the multiplexer), in which each complement is made by an em_inv_1 from the true
+  input, so that it arrives one inverter delay late. The outputs carry 10 fF, and the same
+  edges run again with 60 fF on the output that rises. Every output must end within 10% of its
+  rail.
 
 In this kit's models sf has the fast nfets and the slow pfets, and fs the reverse, so fs is the
 weakest pull-down. The study runs fs at -40 C and 100 C beside ss and sf.
@@ -71,9 +72,10 @@ fs, 1.60 V, -40 C         0.204        1.133 um      2.70       475 ps          
 fs, 1.60 V, 100 C         0.390        0.728 um      1.73       511 ps           1302 ps
 ========================  ===========  ============  =========  ===============  ===============
 
-Every transition of every run ended within 10% of its rails. The slowest edge is the one in
-which the bottom pair's true input falls, because its complement rises an inverter delay
-later. At fs and 100 C the other candidates gave margins of 1.15 (0.42 um), 1.61 (0.54 um) and
+Every transition of every run ended within 10% of its rails. With 10 fF the slowest edge at
+every corner was the fall of the bottom pair's true input (B or S), because its complement
+rises an inverter delay later, and with 60 fF it was the same edge in 11 of the 12 runs at
+0.57 um. At fs and 100 C the other candidates gave margins of 1.15 (0.42 um), 1.61 (0.54 um) and
 1.91 (0.615 um). The gates are drawn at 0.57 um, for a margin of 1.73 at the weakest corner,
 where the holding pfet would have to be 0.728 um wide before the tree lost.
 
@@ -84,9 +86,9 @@ Both gates are 10 sites wide (4.60 x 2.38 um, 10.948 um2), and src/cells/dcvs.cp
 from one description of their gates (xor2Gates and mux2Gates in src/cells/library.cpp).
 
 - The six nfets share one strip 0.57 um wide from x = 0.33 to 3.32 um. Its seven contacts, 0.45
-  um apart, carry in order the two bottom nodes, X, the other bottom node, VGND and the other
-  side, so each bottom node appears twice and is joined, NB on met1 at y = 0.68 um and NBN by an
-  li1 run from y = 0.935 to 1.105 um.
+  um apart, carry NB, X, NBN, VGND, NB, XN and NBN in that order (NS and NSN in the
+  multiplexer). Each bottom node appears twice, and the two are joined, NB's on met1 at
+  y = 0.68 um and NBN's by an li1 run from y = 0.935 to 1.105 um.
 - Every nfet gate has its contact in a band from y = 1.32 to 1.49 um. Where one input drives
   two gates, the two are joined by a poly bridge (AN of the XOR) or by met1 on track row 4 (A of
   the XOR).

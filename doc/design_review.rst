@@ -549,7 +549,8 @@ reviewer's runs, which are not kept. Two findings of our own runs come first.
     reads the table at both loads, and passed.
 40. With 60 fF as the last load the rising slew of X reached 2.1 ns at ss in the first `make
     lib`, past the 1.5 ns top of the slew grid, so a gate driven at the last load would be timed
-    by extrapolation. Both cards now end at 35 fF, which is also max_capacitance.
+    by extrapolation. Both cards now end at 35 fF, which is also max_capacitance, and in the
+    next `make lib` the slowest output slew at ss was 1.28 ns (max_transition of X and XN).
 41. At sf and -40 C with 0.5 fF on each output, A and B rising together with their complements
     from em_inv_1 pulled XN from 1.60 V down to 0.586 V, and it recovered. This is the hazard of
     any XOR whose inputs move together, and costs energy only.

@@ -53,6 +53,11 @@ These amend the sections Characterisation and DCVS gates.
   times an output as if its partner were unloaded; `make related-load` shows this at one
   point and the row sta:related_output_load keeps it open. The kit comparison benches load
   both outputs with 10 fF.
+- The DCVS cards end their load index at 35 fF rather than at the kit's range, because an
+  output rising through the least-width pfet reached 2.1 ns of slew into 60 fF at ss, past the
+  top of the slew index (finding 40). They also let ngspice's step grow to 4.999 ps, which moved
+  no delay by more than 0.3% against 1.999 ps and halves their characterisation time. A card
+  sets its own step, and every other card keeps 1.999 ps.
 - A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
   of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output
   mux, so the test reaches that latch's stage 2. The same current moves a floating Q of up to

@@ -4,7 +4,7 @@ import sys
 import tomllib
 
 from layout_input import LayoutInputError, read_cell
-from pending_rows import PendingError, read_keys
+from pending_rows import OPEN, PendingError, finish, read_keys
 
 BOUNDARY = (235, 4)
 SIZES = {"height_um": "um", "width_um": "um", "area_um2": "um2"}
@@ -77,7 +77,7 @@ def judge(limits_path, gds_folder, cells, listed=frozenset()):
             elif row.get("stretch"):
                 verdict = "missed, stretch"
             elif key in listed:
-                verdict = f"missed, open in signoff/pending as {key}"
+                verdict = f"missed, {OPEN} as {key}"
             else:
                 verdict = "FAIL"
                 misses += 1
@@ -101,13 +101,7 @@ def main(argv=None):
         print(f"outline: {error}")
         print("outline check FAILED")
         return 1
-    print("\n".join(lines))
-    if misses:
-        print(f"outline check FAILED: {misses} rows or cells")
-        return 1
-    still_open = sum("open in signoff/pending" in line for line in lines)
-    print(f"outline check passed: {len(arguments.cells)} cells" + (f", {still_open} open" if still_open else ""))
-    return 0
+    return finish("outline", lines, misses, "rows or cells")
 
 
 if __name__ == "__main__":

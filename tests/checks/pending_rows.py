@@ -21,3 +21,17 @@ def read_keys(path):
                 raise PendingError(f"{path}:{number}: row {fields[0]} has no reason")
             keys.add(fields[0])
     return keys
+
+
+OPEN = "open in signoff/pending"
+
+
+def finish(check, lines, failures, counted):
+    """Prints the lines and the verdict, with how many items a row leaves open; 0 on a pass."""
+    print("\n".join(lines))
+    if failures:
+        print(f"{check} check FAILED: {failures} {counted}")
+        return 1
+    still_open = sum(OPEN in line for line in lines)
+    print(f"{check} check passed" + (f", {still_open} open" if still_open else ""))
+    return 0

@@ -14,7 +14,7 @@ import re
 import subprocess
 import sys
 
-from pending_rows import PendingError, read_keys
+from pending_rows import OPEN, PendingError, finish, read_keys
 
 CELL = "em_dcvs_xor2_1"
 PIN = "X"
@@ -273,7 +273,7 @@ def judge(table, sta, spice, listed):
         if held:
             verdict = "pass"
         elif may_be_open and STA_ROW in listed:
-            verdict = f"missed, open in signoff/pending as {STA_ROW}"
+            verdict = f"missed, {OPEN} as {STA_ROW}"
         else:
             verdict = "FAIL"
             failures += 1
@@ -317,13 +317,7 @@ def main(argv=None):
         print(f"related load: {error}")
         print("related load check FAILED")
         return 1
-    print("\n".join(lines))
-    if failures:
-        print(f"related load check FAILED: {failures} items")
-        return 1
-    still_open = sum("open in signoff/pending" in line for line in lines)
-    print(f"related load check passed, {still_open} open" if still_open else "related load check passed")
-    return 0
+    return finish("related load", lines, failures, "items")
 
 
 if __name__ == "__main__":
