@@ -1,4 +1,4 @@
-// Inverter chains, inverters tied by em_conb_1 and a dual-rail XOR into a DCVS multiplexer, laid out with every Emcasc row cell.
+// Every Emcasc row cell: inverter chains, tied inverters, and a dual-rail XOR and multiplexer.
 module em_proof (
   input  wire [3:0] a,
   output wire [3:0] y,

@@ -57,8 +57,8 @@ at some corners of a flop's data waveform ("timestep too small" at the data sour
 A card may set a longer step (grid.max_step_ps), at most a third of its fastest input ramp,
 for a cell whose outputs never switch as fast as the inverter's. The DCVS cards set 4.999 ps,
 and their cards give the comparison with 1.999 ps that benches/review/dcvs_step_compare.sh
-makes. At 4.999 ps em_inv_1's fastest output slew (8 ps) moved by 6.4%, so its card keeps the
-default.
+made on the decks of commit 56deb6d. In the same run em_inv_1's fastest output slew (8 ps)
+moved by 6.39% at 4.999 ps, so its card keeps the default.
 
 =====================  ==================================================================
 Figure                 Measure
@@ -114,8 +114,8 @@ charge is integrated in the same transient and gives its pin capacitance.
 - Energy tables stay 7 by 7 and are taken at the stated complement load, because OpenSTA 3.1.0
   stops report_power with "Critical 226 ... InternalPower.cc line 166, unsupported table axes"
   on a power table with a related_out_total_output_net_capacitance axis. The energy then
-  falls short when the partner is heavier. With 35 fF on both outputs and 10 ps of slew,
-  signoff's arcs check found 148 fJ for em_dcvs_xor2_1 at tt in the table and 202.6 fJ in
+  falls short when the partner is heavier. With 35 fF on both outputs and 10 ps of slew, the
+  arcs check of `signoff run` on commit 56deb6d found 148 fJ for em_dcvs_xor2_1 at tt in the table and 202.6 fJ in
   ngspice, beyond leakage and the load's CV², and passed the item. The row
   sta:related_output_power keeps this open.
 - An edge's energy is the supplies' energy over its window, less the final state's leakage over
@@ -315,11 +315,10 @@ em_dcvs_mux2_1, X (and 8 leakage states)       882         308.7 s
 em_dcvs_mux2_1, XN                             882         307.4 s
 =============================================  ==========  ==========
 
-On the extracted netlist, 21 transients of em_dcvs_xor2_1's X deck at tt (0.1 ns of slew, every
-load pair) took 16.3 s of ngspice's analysis time against 7.9 s on the schematic. A `make lib` with
---jobs 8 on this machine, with the 80 ns/pF window, ran the eight DCVS decks in 408 to 628 s
-each, 70 minutes of processor time. The cards then took 35 fF as the last load and a 4.999 ps
-step, and the next `make lib` (--jobs 8, three other ngspice processes on the machine) ran them
-in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. In
+On the extracted netlists, a `make lib` with --jobs 8 on this machine, with the 80 ns/pF window
+and the sources of commit 27409c4 otherwise, ran the eight DCVS decks in 408 to 628 s each, 70
+minutes of processor time. The cards then took 35 fF as the last load and a 4.999 ps step, and
+the `make lib` of commit 56deb6d (--jobs 8, three other ngspice processes on the machine) ran
+them in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. In
 .ci/run on a fresh clone of commit 56deb6d, pinned to two cores, the lib stage took 861.7 s
 and the whole run 18 min 36 s.

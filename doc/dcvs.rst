@@ -56,7 +56,7 @@ width at each corner below. Each deck has three parts.
 In this kit's models sf has the fast nfets and the slow pfets, and fs the reverse, so fs is the
 weakest pull-down. The study runs fs at -40 C and 100 C beside ss and sf.
 
-The run of benches/review/dcvs_sizing.sh on 2026-12-20 (48 runs in 770 s, three at once) gave
+The run of benches/review/dcvs_sizing.sh at commit 56deb6d (48 runs in 770 s, three at once) gave
 these figures for the drawn width of 0.57 um. em_dcvs_mux2_1's trees are the same devices in
 the same stacks, and its figures agreed with the XOR's within 1 ps.
 

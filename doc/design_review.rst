@@ -416,10 +416,10 @@ em_tap_1 from `signoff extract`, which comes with the block bench (block:piso4).
 Review of the flop searches
 ---------------------------
 
-One reviewer read src/char/flop_deck.cpp, flop_model.cpp and the decks it wrote for the
+The review read src/char/flop_deck.cpp, flop_model.cpp and the decks they wrote for the
 em_detff_1 study netlist against doc/characterisation.rst and the amendments to the section
 Characterisation, worked out the timeline of every transient at both clock edges from the
-deck's formulas, and ran its own short ngspice transients on the study netlist at tt.
+deck's formulas, and ran short ngspice transients of its own on the study netlist at tt.
 
 .. list-table::
    :header-rows: 1
@@ -448,7 +448,7 @@ deck's formulas, and ran its own short ngspice transients on the study netlist a
 
 33. When a pulse of a1 was too short to store 1, the latch still held 0 when the pulse of a2
     was to store 0, so Q stayed at 0 and the second test passed whatever a2 was. In the
-    reviewer's rising-edge runs, a1 = a2 = 44 ps gave qp1 = -0.090 V and qp2 = 0.011 V, so the
+    review's rising-edge runs, a1 = a2 = 44 ps gave qp1 = -0.090 V and qp2 = 0.011 V, so the
     lower end of the search passed on the bit-0 side, moved below the clock's ramp and stopped
     the deck. A 1 ns pulse with D high now stores 1 between the two tests. In the study run of
     commit c409e33 at tt, the rising-edge deck found 85 ps for 1 and 126 ps for 0, and the
@@ -459,7 +459,7 @@ deck's formulas, and ran its own short ngspice transients on the study netlist a
 35. doc/characterisation.rst said the clock starts at the level the measured edge leaves. It
     starts at the level that edge arrives at, as plan.hpp says.
 
-The same reviewer found the sequences, PWL times, pass criteria, bisection directions and
+The same review found the sequences, PWL times, pass criteria, bisection directions and
 neighbour starts of the table, reference, setup and hold transients correct at both edges, and
 the key mapping to Liberty's constraints. Two points were reasoned and not run. The data pin's
 energy subtracts the leakage of the state after the bit is stored while Q still holds the old
@@ -470,14 +470,14 @@ the clock may count the clock's own charge twice in a power tool, which depends 
 Review of the DCVS gates
 ------------------------
 
-One reviewer was given the requirements of em_dcvs_xor2_1 and em_dcvs_mux2_1, the plan's DCVS
+The review was given the requirements of em_dcvs_xor2_1 and em_dcvs_mux2_1, the plan's DCVS
 section and the amendment on the complement's load, and the extracted netlists, and ran its own
 ngspice benches at tt, ss (1.60 V, 100 C), sf and fs (1.60 V, -40 C and 100 C). In its block
 bench each complement came from an extracted em_inv_1 driven by the true input, each input net
-carried 2 fF and each output drove an em_inv_1 beside its load. The decks of findings 39 and
-41, and of the fs figures of finding 38, are kept in benches/review/dcvs_review, read
-build/extracted and were run again from there with the same figures. The other figures are the
-reviewer's runs, which are not kept. Two findings of our own runs come first.
+carried 2 fF and each output drove an em_inv_1 beside its load. The decks behind findings 38,
+39, 41 and 42 are kept in benches/review/dcvs_review, read build/extracted, and gave the
+figures below when run again from the repository's root on the netlists of commit 56deb6d.
+Findings 36, 37 and 40 come from our own runs.
 
 .. list-table::
    :header-rows: 1
@@ -524,47 +524,43 @@ reviewer's runs, which are not kept. Two findings of our own runs come first.
      - None, the tables include it
      - benches/review/dcvs_review/partner_ss100_x10_xn0.5.sp
 
-36. With 1 ns + 60 ns/pF of window for the sum of both loads, the first `make lib` stopped at
-    ss: X of em_dcvs_xor2_1, rising into 60 fF through the least-width pfet with XN at 0.5 fF,
+36. With 1 ns + 60 ns/pF of window for the sum of both loads, the first `make lib` on the
+    sources of commit 27409c4 stopped at ss: X of em_dcvs_xor2_1, rising into 60 fF through the least-width pfet with XN at 0.5 fF,
     stood at 1.563 V at the window's end, short of 2% of vdd from the rail. In
     benches/review/dcvs_xor2_settle.sp it came within 2% of vdd 4.95 ns after B's edge began,
-    against a window of 4.65 ns. A paired output now gets 80 ns/pF, and the second `make lib`
-    ran at both corners with its settled-level checks.
+    against a window of 4.65 ns. A paired output now gets 80 ns/pF, and the `make lib` of
+    commit 56deb6d passed its settled-level checks at both corners.
 37. The first form of the fault patch ran X's met1 over g1's contact and left notches of 0.005
     and 0.12 um beside D1's line and XN's riser, which Magic's full rules reported as met1.2.
     The patch now fills the first with one block of met1 and turns the second mcon's pad
     upright, and the patched copy passes drc and lvs and fails logic.
-38. In this kit's models sf has the fast nfets and fs the slow ones. With W 0.57 um and Vgs =
-    Vds = 1.6 V at -40 C, the nfet_01v8_lvt gave 293 uA at sf and 229 uA at fs, the pfet_01v8
-    of W 0.42 um 32.3 uA and 65.2 uA. With XN held at 0 V so that X's pfet is fully on, the
-    tree held X at 0.185 V at sf and 100 C, 0.254 V at ss and 0.377 V at fs and 100 C
-    (ratio_dc_fs_100.sp gives 0.377 V, and 0.869 V with AN at 1.2 V). A study at ss and sf
-    alone would miss the weakest corner, so the sizing study runs fs as well, and doc/dcvs.rst
-    takes its margin from fs at 100 C.
+38. In this kit's models sf has the fast nfets and fs the slow ones. With XN held at 0 V, so
+    that X's pfet is fully on, the tree held X at 0.377 V at fs and 100 C, and at 0.869 V, above
+    half the supply, with AN at 1.2 V (ratio_dc_fs_100.sp). A study at ss and sf alone would
+    miss the weakest corner, so the sizing study runs fs as well, and doc/dcvs.rst takes its
+    margin from fs at 100 C, where the run of benches/review/dcvs_sizing.sh on the schematic
+    gave a static level of 0.390 V against 0.255 V at ss and 0.180 V at sf and 100 C.
 39. At ss with X at 10 fF, X rose from A in 427 ps with XN at 0.5 fF and in 1530 ps with XN at
-    60 fF (partner_ss100_x10_xn0.5.sp and _xn60.sp). OpenSTA 3.1.0 reads the third index but
+    60 fF (partner_ss100_x10_xn0.5.sp and partner_ss100_x10_xn60.sp). OpenSTA 3.1.0 reads the third index but
     looks it up with XN's load at zero, so it would report the first figure for both. The third
     axis stays, the check `make related-load` shows the miss at tt on every `make check`, and
     the row sta:related_output_load keeps it open. signoff's arcs check loads both outputs and
     reads the table at both loads, and passed.
-40. With 60 fF as the last load the rising slew of X reached 2.1 ns at ss in the first `make
-    lib`, past the 1.5 ns top of the slew grid, so a gate driven at the last load would be timed
+40. With 60 fF as the last load the rising slew of X reached 2.1 ns at ss in the `make lib`
+    with the 80 ns/pF window, past the 1.5 ns top of the slew grid, so a gate driven at the last load would be timed
     by extrapolation. Both cards now end at 35 fF, which is also max_capacitance, and in the
-    next `make lib` the slowest output slew at ss was 1.28 ns (max_transition of X and XN).
+    `make lib` of commit 56deb6d the slowest output slew at ss was 1.28 ns (max_transition of X
+    and XN in lib/emcasc__ss.lib).
 41. At sf and -40 C with 0.5 fF on each output, A and B rising together with their complements
     from em_inv_1 pulled XN from 1.60 V down to 0.586 V, and it recovered. This is the hazard of
     any XOR whose inputs move together, and costs energy only.
 42. Magic's extraction puts 1302.85 Ohm between VPWR's contact and each pfet's source (Rw4 and
-    Rw5 of em_dcvs_xor2_1). Made 1 Ohm in a copy of the netlist, they moved X's rise from A at
-    ss with X at 10 fF and XN at 0.5 fF from 427.1 ps to 409.2 ps, 4.4%. The layout is kept,
+    Rw5 of em_dcvs_xor2_1). Altered to 1 Ohm in the second transient of
+    partner_ss100_x10_xn0.5.sp, they moved X's rise from A at ss, with X at 10 fF and XN at
+    0.5 fF, from 427.1 ps to 409.2 ps, 4.4%. The layout is kept,
     and the 4.4% is in every table, because emchar simulates the same extraction.
 
-The reviewer found no functional fault. Over 60 runs of em_dcvs_xor2_1 and 24 of em_dcvs_mux2_1
-(360 edges each; the multiplexer with 0.5 fF and 10 fF on both outputs only) at the corners above, with loads from 0.5 fF to 60 fF on either output and
-ramps of 0.1 ns and 1.5 ns, every edge ended in the right state, both outputs were never high
-together, and both were low together for at most 2.64 ns (sf, -40 C, 60 fF on each). In the
-multiplexer an unselected data input moved XN by at most 0.48 V and S with A0 equal to A1 by
-0.02 V. Between complement loads of 10 fF and 60 fF, linear interpolation predicted the
-simulated X delays at 20 fF and 35 fF within 3.1% at fs and 100 C. Leakage of em_dcvs_xor2_1
-was 0.16 nA at ss and 100 C and 7.97 nA at fs and 100 C. These runs are the reviewer's own and
-are not kept in the repository.
+The review also swept both gates over the corners above, with loads of 0.5 fF to 60 fF on either
+output and input ramps of 0.1 ns and 1.5 ns, and found every edge ending in the right state and
+no functional fault. Those sweeps ran outside the repository and are not kept, so their
+figures are not given here.

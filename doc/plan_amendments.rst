@@ -56,7 +56,8 @@ These amend the sections Characterisation and DCVS gates.
 - The DCVS cards end their load index at 35 fF rather than at the kit's range, because an
   output rising through the least-width pfet reached 2.1 ns of slew into 60 fF at ss, past the
   top of the slew index (finding 40). They also let ngspice's step grow to 4.999 ps, which moved
-  no delay by more than 0.3% against 1.999 ps and halves their characterisation time. A card
+  no delay by more than 0.3% against 1.999 ps in the run of benches/review/dcvs_step_compare.sh
+  on the decks of commit 56deb6d, and halves their characterisation time. A card
   sets its own step, and every other card keeps 1.999 ps.
 - A latch of em_detff_1 holds its bit when Q stays within 10% of its rail while a test current
   of 1 uA pulls Q toward the other rail for 5 ns. Q follows the opaque latch through the output

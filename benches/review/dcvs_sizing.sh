@@ -3,7 +3,7 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 root=$(pwd)
 
-export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "dcvs_sizing: no sky130A under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }
 out=build/review/dcvs_sizing
 jobs_at_once=3
 gates=(xor2 mux2)

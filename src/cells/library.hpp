@@ -28,7 +28,7 @@ struct DcvsGates {
   std::array<int, 6> pinColumn{};        // track crossing of each input pin
   std::array<int, 6> pinRow{};           // an empty pin name leaves a gate without a pin
   int bridgeFrom = -1, bridgeTo = -1;    // gates joined by poly above the band (the second passes)
-  int metalFrom = -1, metalTo = -1;      // gates joined by met1 on row 5, the first carrying the pin
+  int metalFrom = -1, metalTo = -1;      // gates joined by met1 on row 4, the first carrying the pin
   geom::Coord drain = 0;                 // x of P_X's drain; P_XN's lies 0.88 um beyond
   geom::Coord gatePad1 = 0, gatePad2 = 0;
 };

@@ -5,10 +5,6 @@ namespace emcasc::cells {
 using geom::PinDirection;
 using geom::PinUse;
 
-Cell rowCell(const std::string& name, int sites, Implants implants) {
-  return rowCell(name, sites, implants, Template::implantEdge());
-}
-
 Cell rowCell(const std::string& name, int sites, Implants implants, Coord implantEdge) {
   const Coord width = sites * Template::siteWidth;
   const Coord height = Template::rowHeight;

@@ -57,8 +57,7 @@ enum class Implants {
 
 // Outline, rails, n-well and implants of a cell `sites` wide. A logic cell may move its
 // implant edge up, as far as its own p diffusion allows.
-Cell rowCell(const std::string& name, int sites, Implants implants);
-Cell rowCell(const std::string& name, int sites, Implants implants, Coord implantEdge);
+Cell rowCell(const std::string& name, int sites, Implants implants, Coord implantEdge = Template::implantEdge());
 
 // VPB and VNB labels of a cell whose wells are tied by a tap cell.
 void bodyPins(Cell& cell);

@@ -253,8 +253,8 @@ CellCard parseCard(const std::string& text, const std::string& source) {
       if (!first || !second) fail(source, "each of pairs must hold two pin names");
       auto firstDirection = directionOf(*first);
       auto secondDirection = directionOf(*second);
-      if (!firstDirection) fail(source, "pairs names " + *first + ", which is not an input");
-      if (!secondDirection) fail(source, "pairs names " + *second + ", which is not an input");
+      if (!firstDirection) fail(source, "pairs names " + *first + ", which is not a pin");
+      if (!secondDirection) fail(source, "pairs names " + *second + ", which is not a pin");
       bool outputs = *firstDirection == Direction::Output;
       if (*secondDirection != *firstDirection)
         fail(source, "pairs holds [" + *first + ", " + *second + "], and " + *second + ", which is not an " +

@@ -221,15 +221,10 @@ std::string deckText(const Plan& plan, const std::string& netlistPath, const std
       if (paired)
         deck << indent << "meas tran p_" << e << " find v(" << lower(variant.complement) << ") at=" << end << "\n";
       deck << indent << "let q_" << e << " = qp_" << e << (card.supplyOf("nwell").empty() ? "" : " + qb_" + e) << "\n";
-      if (paired) {
-        for (const std::string& measure : pairedMeasures(variant))
-          deck << indent << "echo \"emchar t " << number << " $&i $&j $&k " << e << " " << measure << " $&" << measure
-               << "_" << e << "\"\n";
-        continue;
-      }
-      for (const char* measure : {"d", "s", "q", "c", "v"})
-        deck << indent << "echo \"emchar t " << number << " $&i $&j " << e << " " << measure << " $&" << measure << "_"
-             << e << "\"\n";
+      const std::string point = paired ? " $&i $&j $&k " : " $&i $&j ";
+      for (char measure : plan.pointMeasures(variant))
+        deck << indent << "echo \"emchar t " << number << point << e << " " << measure << " $&" << measure << "_" << e
+             << "\"\n";
     }
     deck << indent << "destroy all\n";
     if (paired)

@@ -11,18 +11,6 @@ namespace emcasc::chr {
 
 namespace {
 
-std::string pointKey(std::size_t arc, std::size_t i, std::size_t j, char edge, char measure) {
-  std::ostringstream key;
-  key << "t " << arc << " " << i << " " << j << " " << edge << " " << measure;
-  return key.str();
-}
-
-std::string pairedKey(std::size_t arc, std::size_t i, std::size_t j, std::size_t k, char edge, char measure) {
-  std::ostringstream key;
-  key << "t " << arc << " " << i << " " << j << " " << k << " " << edge << " " << measure;
-  return key.str();
-}
-
 Cube emptyCube(const Grid& grid, double fill) {
   return Cube(grid.slewNs.size(), Table(grid.loadPf.size(), std::vector<double>(grid.complementLoadPf.size(), fill)));
 }
@@ -129,7 +117,7 @@ CellModel buildModel(const Plan& plan, const Measures& measures, double areaUm2)
   const std::size_t sj = card.stated.loadIndex;
   const std::size_t sk = card.stated.complementIndex;
   auto key = [&](std::size_t variant, std::size_t i, std::size_t j, std::size_t k, char edge, char measure) {
-    return paired ? pairedKey(variant, i, j, k, edge, measure) : pointKey(variant, i, j, edge, measure);
+    return plan.pointKey(variant, i, j, k, edge, measure);
   };
   auto settledAt = [&](const std::string& measureKey, bool high) {
     double settled = get(measureKey);

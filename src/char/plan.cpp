@@ -45,7 +45,7 @@ std::vector<std::string> split(const std::string& key) {
 
 std::string edgeName(Edge edge) { return edge == Edge::Rise ? "rise" : "fall"; }
 
-double holdFor(double loadPf) { return (settleFloorNs + settleNsPerPf * loadPf) * 1e-9; }
+double holdFor(double loadPf, double nsPerPf) { return (settleFloorNs + nsPerPf * loadPf) * 1e-9; }
 
 FlopTimes flopTimes(double clockRamp, double dataRamp, double settle, double quiet) {
   FlopTimes times;
@@ -162,11 +162,8 @@ Windows Plan::windows(std::size_t slewIndex, std::size_t loadIndex, std::size_t 
   Windows windows;
   windows.ramp = card.grid.slewNs.at(slewIndex) / slewShare * 1e-9;
   double load = card.grid.loadPf.at(loadIndex);
-  double hold = holdFor(load);
-  if (paired()) {
-    load += card.grid.complementLoadPf.at(complementIndex);
-    hold = (settleFloorNs + pairedSettleNsPerPf * load) * 1e-9;
-  }
+  double hold = paired() ? holdFor(load + card.grid.complementLoadPf.at(complementIndex), pairedSettleNsPerPf)
+                         : holdFor(load);
   windows.riseStart = rampStartNs * 1e-9;
   windows.riseEnd = windows.riseStart + windows.ramp + hold;
   windows.fallStart = windows.riseEnd;
@@ -215,33 +212,30 @@ std::vector<std::string> Plan::expectedKeys() const {
     keys.push_back("l " + std::to_string(state) + " i");
     for (const auto& output : card.outputs()) keys.push_back("l " + std::to_string(state) + " o " + output);
   }
-  if (paired()) {
-    // n the partner input's charge, p the partner output's level at the window's end
-    for (std::size_t arc = 0; arc < variants.size(); ++arc)
-      for (std::size_t i = 0; i < card.grid.slewNs.size(); ++i)
-        for (std::size_t j = 0; j < card.grid.loadPf.size(); ++j)
-          for (std::size_t k = 0; k < card.grid.complementLoadPf.size(); ++k)
-            for (const char* edge : {"r", "f"})
-              for (const std::string& measure : pairedMeasures(variants[arc]))
-                keys.push_back("t " + std::to_string(firstArc + arc) + " " + std::to_string(i) + " " + std::to_string(j) +
-                               " " + std::to_string(k) + " " + edge + " " + measure);
-    keys.push_back("end");
-    return keys;
-  }
+  const std::size_t complements = paired() ? card.grid.complementLoadPf.size() : 1;
   for (std::size_t arc = 0; arc < variants.size(); ++arc)
     for (std::size_t i = 0; i < card.grid.slewNs.size(); ++i)
       for (std::size_t j = 0; j < card.grid.loadPf.size(); ++j)
-        for (const char* edge : {"r", "f"})
-          for (const char* measure : {"d", "s", "q", "c", "v"})
-            keys.push_back("t " + std::to_string(arc) + " " + std::to_string(i) + " " + std::to_string(j) + " " + edge +
-                           " " + measure);
+        for (std::size_t k = 0; k < complements; ++k)
+          for (char edge : {'r', 'f'})
+            for (char measure : pointMeasures(variants[arc])) keys.push_back(pointKey(firstArc + arc, i, j, k, edge, measure));
   keys.push_back("end");
   return keys;
 }
 
-std::vector<std::string> pairedMeasures(const ArcVariant& variant) {
-  if (variant.partner.empty()) return {"d", "s", "q", "c", "v", "p"};
-  return {"d", "s", "q", "c", "n", "v", "p"};
+// n the partner input's charge and p the partner output's level at the window's end, for a
+// paired output only.
+std::string Plan::pointMeasures(const ArcVariant& variant) const {
+  if (!paired()) return "dsqcv";
+  return variant.partner.empty() ? "dsqcvp" : "dsqcnvp";
+}
+
+std::string Plan::pointKey(std::size_t arc, std::size_t i, std::size_t j, std::size_t k, char edge, char measure) const {
+  std::ostringstream key;
+  key << "t " << arc << " " << i << " " << j;
+  if (paired()) key << " " << k;
+  key << " " << edge << " " << measure;
+  return key.str();
 }
 
 std::string Plan::describe(const std::string& key) const {
@@ -280,29 +274,18 @@ std::string Plan::describe(const std::string& key) const {
            << " ns, data slew " << card.flop.constraintSlewNs.at(std::stoul(words[2])) << " ns";
       return text.str();
     }
-    if (words.size() == 6 && words[0] == "t") {
+    const bool cube = words.size() == 7 && paired();
+    if (words[0] == "t" && (words.size() == 6 || cube)) {
       const ArcVariant& variant = variants.at(std::stoul(words[1]) - firstArc);
-      std::size_t i = std::stoul(words[2]);
-      std::size_t j = std::stoul(words[3]);
-      static const std::map<std::string, std::string> measures = {
-          {"d", "delay"}, {"s", "output slew"}, {"q", "supply charge"}, {"c", "input charge"}, {"v", "settled output"}};
-      text << measures.at(words[5]) << " of " << variant.input << " to " << variant.output << ", input "
-           << (words[4] == "r" ? "rise" : "fall") << ", slew " << card.grid.slewNs.at(i) << " ns, load "
-           << card.grid.loadPf.at(j) << " pF";
-      return text.str();
-    }
-    if (words.size() == 7 && words[0] == "t" && paired()) {
-      const ArcVariant& variant = variants.at(std::stoul(words[1]) - firstArc);
-      std::size_t i = std::stoul(words[2]);
-      std::size_t j = std::stoul(words[3]);
-      std::size_t k = std::stoul(words[4]);
+      const std::size_t edge = cube ? 5 : 4;
       const std::map<std::string, std::string> measures = {
           {"d", "delay"}, {"s", "output slew"}, {"q", "supply charge"}, {"c", "input charge"},
           {"n", "charge of " + variant.partner}, {"v", "settled output"}, {"p", "settled level of " + variant.complement}};
-      text << measures.at(words[6]) << " of " << variant.input << " to " << variant.output << ", input "
-           << (words[5] == "r" ? "rise" : "fall") << ", slew " << card.grid.slewNs.at(i) << " ns, load "
-           << card.grid.loadPf.at(j) << " pF with " << variant.complement << " at " << card.grid.complementLoadPf.at(k)
-           << " pF";
+      text << measures.at(words[edge + 1]) << " of " << variant.input << " to " << variant.output << ", input "
+           << (words[edge] == "r" ? "rise" : "fall") << ", slew " << card.grid.slewNs.at(std::stoul(words[2]))
+           << " ns, load " << card.grid.loadPf.at(std::stoul(words[3])) << " pF";
+      if (cube)
+        text << " with " << variant.complement << " at " << card.grid.complementLoadPf.at(std::stoul(words[4])) << " pF";
       return text.str();
     }
   } catch (const std::exception&) {

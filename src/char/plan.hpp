@@ -59,6 +59,9 @@ struct Plan {
   bool paired() const { return card.outputPair.has_value(); }
   Windows windows(std::size_t slewIndex, std::size_t loadIndex, std::size_t complementIndex = 0) const;
   std::vector<std::string> expectedKeys() const;
+  std::string pointMeasures(const ArcVariant& variant) const;  // one letter each, printed at each point and edge
+  // "t ARC I J EDGE MEASURE", with the complement load's index K after J for a paired output
+  std::string pointKey(std::size_t arc, std::size_t i, std::size_t j, std::size_t k, char edge, char measure) const;
   std::string describe(const std::string& key) const;  // a key in words, for errors
   std::size_t leakageIndex(const std::map<std::string, bool>& inputs) const;
 };
@@ -74,9 +77,6 @@ constexpr double pairedSettleNsPerPf = 80.0;
 
 Plan makePlan(const CellCard& card, const Corner& corner);
 
-// What a paired output's deck prints at each table point and edge, in order.
-std::vector<std::string> pairedMeasures(const ArcVariant& variant);
-
 // A paired cell's decks at one corner, one for each output of the pair, each numbering its
 // arcs as the whole plan does; leakage runs in the first.
 std::vector<Plan> splitByOutput(const Plan& whole);
@@ -84,7 +84,9 @@ std::vector<Plan> splitByOutput(const Plan& whole);
 // A flop's two decks at one corner, split by clock edge; leakage runs in the first.
 std::vector<Plan> makeFlopPlans(const CellCard& card, const Corner& corner);
 FlopTimes flopTimes(double clockRamp, double dataRamp, double settle, double quiet);
-double holdFor(double loadPf);  // seconds for an output to settle into the load, or a pair into both
+// Seconds for an output to settle into the load; a pair settles into the sum of its loads at
+// pairedSettleNsPerPf.
+double holdFor(double loadPf, double nsPerPf = settleNsPerPf);
 
 // Searches start this far either side of their neighbour's result, and the first of each
 // series this far either side of zero; a bracket that misses doubles at most this often.

@@ -7,6 +7,8 @@ import sys
 import time
 import tomllib
 
+from liberty_input import CheckError, number, parse_liberty, position_of, table
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CELL = "em_inv_1"
 DECK = os.path.join(ROOT, "tests", "cases", "em_inv_1_cycle.sp")
@@ -15,7 +17,6 @@ LIMITS = os.path.join(ROOT, "signoff", "emcasc.limits.toml")
 DATASHEET = os.path.join(ROOT, "doc", "datasheets", "em_inv_1.md")
 MODEL_FILE = os.path.join("sky130A", "libs.tech", "combined", "sky130.lib.spice")
 PLACEHOLDERS = ("@MODEL_FILE@", "@PROCESS@", "@NETLIST@", "@TEMP@", "@VDD@")
-NGSPICE_TIMEOUT = 900  # s
 
 TOLERANCE = 0.02
 
@@ -44,20 +45,6 @@ DATASHEET_ROWS = {
 }
 
 
-class CheckError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise CheckError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{where}: {text!r} is not a finite number")
-    return value
-
-
 def read_text(path):
     if not os.path.isfile(path):
         raise CheckError(f"missing {path}")
@@ -65,142 +52,8 @@ def read_text(path):
         return stream.read()
 
 
-# LIBERTY
-TOKEN = re.compile(r'\s+|/\*.*?\*/|"[^"]*"|[(){}:;,]|[^\s(){}:;,"]+', re.S)
-
-
-class Group:
-    def __init__(self, kind, arguments):
-        self.kind = kind
-        self.arguments = arguments
-        self.simple = {}
-        self.complex = {}
-        self.groups = []
-
-    def children(self, kind, **simple):
-        return [group for group in self.groups
-                if group.kind == kind and all(group.simple.get(key) == value for key, value in simple.items())]
-
-    def child(self, kind, where, arguments=None, **simple):
-        found = [group for group in self.children(kind, **simple)
-                 if arguments is None or group.arguments == arguments]
-        if len(found) != 1:
-            raise CheckError(f"{where}: expected one {kind} group, found {len(found)}")
-        return found[0]
-
-
-def liberty_tokens(text):
-    text = re.sub(r"\\\r?\n", " ", text)
-    tokens, position = [], 0
-    while position < len(text):
-        match = TOKEN.match(text, position)
-        if not match:
-            raise CheckError(f"Liberty: cannot read {text[position:position + 20]!r}")
-        word = match.group()
-        position = match.end()
-        if word.isspace() or word.startswith("/*"):
-            continue
-        if word.startswith('"'):
-            tokens.append(("string", word[1:-1]))
-        else:
-            tokens.append(("mark" if word in "(){}:;," else "word", word))
-    return tokens
-
-
-def parse_liberty(text):
-    """The top group of a Liberty text (the library)."""
-    tokens = liberty_tokens(text)
-    position = 0
-
-    def take(expected=None):
-        nonlocal position
-        if position >= len(tokens):
-            raise CheckError("Liberty: text ends inside a group")
-        kind, word = tokens[position]
-        if expected is not None and (kind != "mark" or word != expected):
-            raise CheckError(f"Liberty: expected {expected!r}, found {word!r}")
-        position += 1
-        return kind, word
-
-    def arguments():
-        take("(")
-        found = []
-        while True:
-            kind, word = take()
-            if kind == "mark" and word == ")":
-                return found
-            if kind == "mark" and word == ",":
-                continue
-            if kind == "mark":
-                raise CheckError(f"Liberty: unexpected {word!r} in arguments")
-            found.append(word)
-
-    def body(group):
-        while True:
-            kind, name = take()
-            if kind == "mark" and name == "}":
-                return
-            if kind != "word":
-                raise CheckError(f"Liberty: unexpected {name!r} in {group.kind}")
-            if tokens[position:position + 1] == [("mark", ":")]:
-                take(":")
-                _, value = take()
-                take(";")
-                group.simple[name] = value
-                continue
-            found = arguments()
-            kind, word = take()
-            if word == "{" and kind == "mark":
-                child = Group(name, found)
-                body(child)
-                group.groups.append(child)
-            elif word == ";" and kind == "mark":
-                group.complex.setdefault(name, []).append(found)
-            else:
-                raise CheckError(f"Liberty: unexpected {word!r} after {name}")
-
-    kind, name = take()
-    top = Group(name, arguments())
-    take("{")
-    body(top)
-    if position != len(tokens):
-        raise CheckError("Liberty: text after the library group")
-    return top
-
-
-def numbers(text, where):
-    return [number(part.strip(), where) for part in text.split(",")]
-
-
-def table(group, name, where):
-    """index_1, index_2 and the rows of values of one table group."""
-    found = group.child(name, where)
-    where = f"{where} {name}"
-    parts = {}
-    for attribute in ("index_1", "index_2", "values"):
-        entries = found.complex.get(attribute, [])
-        if len(entries) != 1:
-            raise CheckError(f"{where}: expected one {attribute}, found {len(entries)}")
-        parts[attribute] = entries[0]
-    if len(parts["index_1"]) != 1 or len(parts["index_2"]) != 1:
-        raise CheckError(f"{where}: an index must be one string")
-    index_1 = numbers(parts["index_1"][0], f"{where} index_1")
-    index_2 = numbers(parts["index_2"][0], f"{where} index_2")
-    rows = [numbers(row, f"{where} values") for row in parts["values"]]
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise CheckError(f"{where}: values are not {len(index_1)} rows of {len(index_2)}")
-    return index_1, index_2, rows
-
-
-def position_of(index, value, where):
-    found = [i for i, entry in enumerate(index) if math.isclose(entry, value, rel_tol=1e-9)]
-    if len(found) != 1:
-        raise CheckError(f"{where}: {value:g} is not on the index {index}")
-    return found[0]
-
-
 def table_value(group, name, where):
-    index_1, index_2, rows = table(group, name, where)
+    (index_1, index_2), rows = table(group, name, where)
     return rows[position_of(index_1, SLEW, f"{where} {name} index_1")][
         position_of(index_2, LOAD, f"{where} {name} index_2")]
 
@@ -342,12 +195,9 @@ def simulate(corner, folder):
     write_deck(corner, folder)
     start = time.monotonic()
     try:
-        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                             timeout=NGSPICE_TIMEOUT)
+        run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     except FileNotFoundError:
         raise CheckError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"ngspice ran longer than {NGSPICE_TIMEOUT} s") from None
     elapsed = time.monotonic() - start
     log = run.stdout + run.stderr
     with open(os.path.join(folder, "run.log"), "w") as stream:

@@ -1,19 +1,13 @@
-"""Shows at one point that OpenSTA's delay for X of em_dcvs_xor2_1 grows when only XN's load
-grows, and that OpenSTA, the Liberty table and a fresh ngspice run of the extracted cell agree.
-
-The point is B to X rising at 0.1 ns of input slew with X at 10 fF, and XN at the first and
-last complement loads of the card (0.5 fF and 35 fF). Each delay is the slower of the two
-side states, as in emchar's tables: B rising with A low, and B falling with A high.
-
-The OpenSTA items are open while signoff/pending lists sta:related_output_load; the table
-items stand in for signoff's arcs check on the third index and are never open.
-"""
+"""Times X of em_dcvs_xor2_1 in OpenSTA with XN at 0.5 fF and at 35 fF, against the Liberty table
+and a fresh ngspice run of the extracted cell. While signoff/pending lists sta:related_output_load,
+the OpenSTA items may miss; the table items may not."""
 import argparse
 import os
 import re
 import subprocess
 import sys
 
+from liberty_input import CheckError, number, parse_liberty, position_of, table
 from pending_rows import OPEN, PendingError, finish, read_keys
 
 CELL = "em_dcvs_xor2_1"
@@ -23,105 +17,28 @@ INPUT = "B"
 SLEW_NS = 0.1
 LOAD_PF = 0.01
 COMPLEMENT_PF = (0.0005, 0.035)
-STA_LIMIT = 0.05    # the issue's bar for OpenSTA against ngspice
+STA_LIMIT = 0.05    # OpenSTA against ngspice
 TABLE_LIMIT = 0.02  # emchar's table against the second run of the same netlist
 STA_ROW = "sta:related_output_load"
-PORTS = ["A", "AN", "B", "BN", "VGND", "VNB", "VPB", "VPWR", "X", "XN"]
-
-
-class CheckError(Exception):
-    pass
 
 
 # LIBERTY
-def group_body(text, start):
-    """The text between the brace that opens at or after `start` and its partner."""
-    opening = text.find("{", start)
-    if opening < 0:
-        raise CheckError("unbalanced Liberty group")
-    depth = 0
-    for index in range(opening, len(text)):
-        if text[index] == "{":
-            depth += 1
-        elif text[index] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[opening + 1:index]
-    raise CheckError("unbalanced Liberty group")
-
-
-def groups(text, kind):
-    """(argument, body) of each group `kind (argument) { ... }` at any depth of `text`."""
-    found = []
-    for match in re.finditer(r"\b" + kind + r"\s*\(\s*\"?([^\")]*)\"?\s*\)\s*\{", text):
-        found.append((match.group(1), group_body(text, match.end() - 1)))
-    return found
-
-
-def numbers(text, line):
-    values = []
-    for word in text.replace("\\", " ").replace('"', " ").replace(",", " ").split():
-        try:
-            values.append(float(word))
-        except ValueError as error:
-            raise CheckError(f"{line}: {word!r} is not a number") from error
-    return values
-
-
-def attribute(body, name):
-    match = re.search(r"\b" + name + r"\s*:\s*\"?([^\";]*)\"?\s*;", body)
-    return match.group(1).strip() if match else None
-
-
 def read_table(liberty_text, cell=CELL, pin=PIN, related=INPUT, partner=PARTNER, group="cell_rise"):
     """(index_1, index_2, index_3, value) of the arc's 3-D table; value(i, j, k) looks it up."""
-    cells = [body for name, body in groups(liberty_text, "cell") if name == cell]
-    if len(cells) != 1:
-        raise CheckError(f"the Liberty has {len(cells)} cells named {cell}")
-    pins = [body for name, body in groups(cells[0], "pin") if name == pin]
-    if len(pins) != 1:
-        raise CheckError(f"{cell} has {len(pins)} pins named {pin}")
-    arcs = [body for _, body in groups(pins[0], "timing")
-            if attribute(body, "related_pin") == related and attribute(body, "related_output_pin") == partner]
-    if len(arcs) != 1:
-        raise CheckError(f"{cell}/{pin} has {len(arcs)} timing groups from {related} with "
-                         f"related_output_pin {partner}")
-    tables = groups(arcs[0], group)
-    if len(tables) != 1:
-        raise CheckError(f"{cell}/{pin} from {related} has {len(tables)} {group} tables")
-    body = tables[0][1]
-    indices = []
-    for name in ("index_1", "index_2", "index_3"):
-        match = re.search(name + r"\s*\(([^)]*)\)", body)
-        if not match:
-            raise CheckError(f"{cell}/{pin} {group} has no {name}")
-        indices.append(numbers(match.group(1), f"{group} {name}"))
-    match = re.search(r"values\s*\((.*?)\)\s*;", body, re.S)
-    if not match:
-        raise CheckError(f"{cell}/{pin} {group} has no values")
-    rows = [numbers(row, f"{group} values") for row in re.findall(r'"([^"]*)"', match.group(1))]
-    first, second, third = indices
-    if len(rows) != len(first) * len(second) or any(len(row) != len(third) for row in rows):
-        raise CheckError(f"{cell}/{pin} {group} values are not {len(first)} x {len(second)} x {len(third)}")
-
-    def value(i, j, k):
-        return rows[i * len(second) + j][k]
-
-    return first, second, third, value
-
-
-def grid_index(values, wanted, name):
-    for index, value in enumerate(values):
-        if abs(value - wanted) <= 1e-9 * max(1.0, abs(wanted)):
-            return index
-    raise CheckError(f"{wanted:g} is not a point of {name} ({', '.join(f'{v:g}' for v in values)})")
+    library = parse_liberty(liberty_text)
+    where = f"Liberty {cell}/{pin} from {related}"
+    timing = (library.child("cell", f"Liberty cell {cell}", [cell])
+              .child("pin", f"Liberty {cell} pin {pin}", [pin])
+              .child("timing", where, related_pin=related, related_output_pin=partner))
+    indices, values = table(timing, group, where)
+    if len(indices) != 3:
+        raise CheckError(f"{where} {group}: {len(indices)} indices, not 3")
+    return (*indices, lambda i, j, k: values[i][j][k])
 
 
 def operating_point(liberty_text):
-    voltage, temperature = attribute(liberty_text, "nom_voltage"), attribute(liberty_text, "nom_temperature")
-    if voltage is None or temperature is None:
-        raise CheckError("the Liberty has no nom_voltage or nom_temperature")
-    return float(voltage), float(temperature)
+    library = parse_liberty(liberty_text)
+    return tuple(number(library.simple.get(name, ""), f"Liberty {name}") for name in ("nom_voltage", "nom_temperature"))
 
 
 # OPENSTA
@@ -286,9 +203,9 @@ def judge(table, sta, spice, listed):
 
 def table_delays(liberty_text):
     first, second, third, value = read_table(liberty_text)
-    i = grid_index(first, SLEW_NS, "index_1 (input slew)")
-    j = grid_index(second, LOAD_PF, "index_2 (own load)")
-    return {load: value(i, j, grid_index(third, load, "index_3 (complement load)")) for load in COMPLEMENT_PF}
+    i = position_of(first, SLEW_NS, "index_1 (input slew)")
+    j = position_of(second, LOAD_PF, "index_2 (own load)")
+    return {load: value(i, j, position_of(third, load, "index_3 (complement load)")) for load in COMPLEMENT_PF}
 
 
 def main(argv=None):

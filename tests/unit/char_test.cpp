@@ -195,6 +195,8 @@ BOOST_AUTO_TEST_CASE(broken_cards_fail) {
                   "reads B, which is not an input"));
   BOOST_CHECK(has(messageOf([&] { parseCard(gateCard("em_x", {"A"}, {{"Y", "!A"}}, "pairs = [[\"A\", \"Y\"]]"), "card"); }),
                   "Y, which is not an input"));
+  BOOST_CHECK(has(messageOf([&] { parseCard(gateCard("em_x", {"A"}, {{"Y", "!A"}}, "pairs = [[\"A\", \"Q\"]]"), "card"); }),
+                  "pairs names Q, which is not a pin"));
   std::string kind = good;
   kind.replace(kind.find("combinational"), 13, "nokit");
   BOOST_CHECK(has(messageOf([&] { parseCard(kind, "card"); }), "unknown kind 'nokit'"));

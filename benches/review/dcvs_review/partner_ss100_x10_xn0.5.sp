@@ -33,5 +33,11 @@ meas tran x_rise_delay trig v(a) val=0.8 fall=1 targ v(x) val=0.8 rise=1
 meas tran x_rise_slew trig v(x) val=0.32 rise=1 targ v(x) val=1.28 rise=1
 meas tran x_fall_delay trig v(a) val=0.8 rise=1 targ v(x) val=0.8 fall=1
 meas tran x_fall_slew trig v(x) val=1.28 fall=1 targ v(x) val=0.32 fall=1
+* THE PFETS' SOURCES WITHOUT THEIR EXTRACTED DIFFUSION RESISTANCE
+* Rw4 and Rw5 are the 1302.85 Ohm branches that Magic's extraction of em_dcvs_xor2_1 names.
+alter @r.xdut.rw4[resistance] = 1
+alter @r.xdut.rw5[resistance] = 1
+tran 2.0p 26n 0 2.0p
+meas tran x_rise_delay_short trig v(a) val=0.8 fall=1 targ v(x) val=0.8 rise=1
 .endc
 .end
