@@ -10,7 +10,7 @@ CONFIG = signoff/emcasc.toml
 MODELS = $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 LOGIC_CELLS = $(basename $(notdir $(shell grep -l -E '^kind = "(combinational|tie|flop)"' cells/*.toml)))
 
-.PHONY: all build views lib copy-views cycle related-load unit block xor outline signoff check pending clean
+.PHONY: all build views lib copy-views cycle related-load unit block xor outline signoff cmp-liberty check pending clean
 
 all:
 	$(MAKE) --no-print-directory views
@@ -83,13 +83,23 @@ outline:
 signoff:
 	signoff run $(CONFIG)
 
+# Each kit comparison at tt against our Liberty and the kit's, read from the bench's printed
+# figures in the last signoff run.
+KIT_LIB = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CMP_RUNS = build/signoff/emcasc/spec
+cmp-liberty:
+	$(PYTHON) tests/checks/cmp_liberty_check.py --ours build/lib/emcasc__tt.lib --kit $(KIT_LIB) \
+	  cmp_inv_1=em_inv_1,sky130_fd_sc_hd__inv_1,$(CMP_RUNS)/cmp_inv_1/tt/command.log \
+	  cmp_xor2=em_dcvs_xor2_1,sky130_fd_sc_hd__xor2_1,$(CMP_RUNS)/cmp_xor2/tt/command.log \
+	  cmp_mux2=em_dcvs_mux2_1,sky130_fd_sc_hd__mux2_1,$(CMP_RUNS)/cmp_mux2/tt/command.log
+
 pending:
 	@echo "PENDING (signoff/pending)"
 	@cat signoff/pending
 
 check:
 	@rm -f build/stages.txt; status=0; \
-	for stage in build unit views lib cycle related-load block xor outline signoff; do \
+	for stage in build unit views lib cycle related-load block xor outline signoff cmp-liberty; do \
 	  scripts/stage $$stage $(MAKE) --no-print-directory $$stage || { status=1; break; }; \
 	done; \
 	echo; echo "STAGE WALL TIMES"; cat build/stages.txt; echo; \
