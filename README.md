@@ -7,8 +7,8 @@ from our characteriser, emchar, and every view is rebuilt from source and judged
 
 The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1, em_fill_2 and the DCVS
 gates em_dcvs_xor2_1 and em_dcvs_mux2_1. doc/template.rst gives the row and the cells,
-doc/dcvs.rst the DCVS gates, and signoff/pending lists every cell, figure and check that is
-not met yet.
+doc/dcvs.rst the DCVS gates, doc/comparison.rst how each cell compares with its nearest kit
+cell, and signoff/pending lists every cell, figure and check that is not met yet.
 
 ## Commands
 
@@ -20,7 +20,8 @@ not met yet.
 | `make cycle` | checks em_inv_1's Liberty and datasheet against a separate whole-period simulation at tt and ss |
 | `make block` | places, routes and streams the block em_proof into build/block |
 | `make related-load` | times X of em_dcvs_xor2_1 in OpenSTA with XN at 0.5 fF and at 60 fF, against the Liberty table and a fresh ngspice run of the extracted cell |
-| `make check` | builds and runs the unit tests, writes the views, characterises, runs the cycle check and the related-load check, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml`, then prints the wall time of each stage and signoff/pending |
+| `make cmp-liberty` | checks the kit comparisons of the last `signoff run` at tt against our Liberty and the kit's |
+| `make check` | builds and runs the unit tests, writes the views, characterises, runs the cycle check and the related-load check, routes the block, runs the XOR test and the outline check, runs `signoff run signoff/emcasc.toml` and the comparisons' Liberty check, then prints the wall time of each stage and signoff/pending |
 
 `make check` is the test command. CI runs it through .ci/run on a fresh clone with an empty HOME.
 
@@ -39,6 +40,12 @@ no MOS. These three have no logic, so benches/supply.py stands in for the logic 
 It prints the current drawn from VPWR and VPB with every supply at its rail, and for em_tap_1
 whether Magic's extraction puts the n-well on VPWR and the substrate on VGND. Their rows in
 signoff/emcasc.toml bound the current at 1 pA and require both ties.
+
+benches/cmp.py compares a cell with its nearest kit cell (cmp_inv_1, cmp_xor2 and cmp_mux2). It
+extracts the kit cell with `signoff extract` into its run folder, drives both cells with the
+same input steps in one ngspice run per corner, and prints the delay and energy ratios that the
+specification judges, with the absolute figures and the leakage in every input state.
+doc/comparison.rst defines each figure and gives the results.
 
 ## Characterisation
 
@@ -87,10 +94,10 @@ The machine must provide these, on PATH or where named:
 | signoff | sign-off |
 | magic, netgen | the XOR test, and signoff's DRC, extraction and LVS |
 | klayout, with the Python module in `$PYTHON_EXE` | the XOR test, the outline check and the block's GDS |
-| ngspice | emchar, the cycle check, signoff's simulations and the supply bench |
+| ngspice | emchar, the cycle check, signoff's simulations, the supply bench and the comparison benches |
 | openroad | the block flow |
 | sta (OpenSTA) | the related-load check |
-| python3 | the supply bench, the cycle check and the related-load check |
+| python3 | the supply and comparison benches, the cycle check, the related-load check and the comparisons' Liberty check |
 | sky130A under `$PDK_ROOT` | the process kit |
 | the sky130hd platform under `$FLOW_HOME` | the technology LEF and layer map of the block flow |
 
@@ -113,8 +120,8 @@ serves no magic package, and its netgen-lvs (1.5.133) is older than the machine'
 | lef | committed LEF, written by emgen |
 | lib, verilog, doc/datasheets | committed Liberty, Verilog models and datasheets, written by emchar |
 | signoff | emcasc.toml, the locked emcasc.limits.toml, pending |
-| benches | the supply bench of the cells with no logic |
-| benches/review | study decks of the plan's reviews, of em_conb_1's start and of the DCVS gates' sizing |
-| tests | unit tests, the XOR test, the outline check, the cycle check, the related-load check, fault patches |
-| tests/cases | inputs we wrote for the tests, such as the cycle check's deck |
-| doc | template.rst, dcvs.rst, characterisation.rst, plan_amendments.rst, design_review.rst |
+| benches | the supply bench of the cells with no logic, and the kit comparison bench |
+| benches/review | study decks of the plan's reviews, of em_conb_1's start, of the DCVS gates' sizing and of leakage and pfet sizes |
+| tests | unit tests, the XOR test, the outline check, the cycle check, the related-load check, the comparisons' Liberty check, fault patches |
+| tests/cases | inputs we wrote for the tests, such as the cycle check's deck and the comparison bench's ideal cells |
+| doc | template.rst, dcvs.rst, comparison.rst, characterisation.rst, plan_amendments.rst, design_review.rst |
