@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+source benches/review/run_decks.sh
 root=$(pwd)
 
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "dcvs_sizing: no sky130A under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }
@@ -56,13 +57,7 @@ done
 
 # RUNS
 start=$(date +%s)
-for run in "${runs[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs_at_once" ]; do
-    wait -n || true
-  done
-  (cd "$run" && ngspice -b deck.sp > run.log 2>&1 || true) &
-done
-wait
+run_decks "$jobs_at_once" "${runs[@]}"
 end=$(date +%s)
 
 # TABLE

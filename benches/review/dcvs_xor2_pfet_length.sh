@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+source benches/review/run_decks.sh
 
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "dcvs_xor2_pfet_length: no sky130A under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }
 command -v ngspice > /dev/null || { echo "dcvs_xor2_pfet_length: ngspice is not on PATH"; exit 1; }
@@ -61,13 +62,7 @@ done
 
 # RUNS
 start=$(date +%s)
-for run in "${runs[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs_at_once" ]; do
-    wait -n || true
-  done
-  (cd "$run" && ngspice -b deck.sp > run.log 2>&1 || true) &
-done
-wait
+run_decks "$jobs_at_once" "${runs[@]}"
 end=$(date +%s)
 
 # TABLES
@@ -110,5 +105,6 @@ show("em_dcvs_xor2_1 delay in ps to the later of X and XN, 0.1 ns slew, 10 fF on
 show("em_dcvs_xor2_1 leakage power from VPWR in pW", ["pfet L", "corner"] + states, leakage)
 for log in problems:
     print(f"dcvs_xor2_pfet_length: a figure is missing from {log}")
+sys.exit(1 if problems else 0)
 PYTHON
 echo "dcvs_xor2_pfet_length: ${#runs[@]} runs in $((end - start)) s, $jobs_at_once at once"

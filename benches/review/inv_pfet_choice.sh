@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+source benches/review/run_decks.sh
 
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "inv_pfet_choice: no sky130A under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }
 command -v ngspice > /dev/null || { echo "inv_pfet_choice: ngspice is not on PATH"; exit 1; }
@@ -103,13 +104,7 @@ for folder in "${cells[@]}"; do
 done
 
 # RUNS
-for run in "${runs[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs_at_once" ]; do
-    wait -n || true
-  done
-  (cd "$run" && ngspice -b deck.sp > run.log 2>&1 || true) &
-done
-wait
+run_decks "$jobs_at_once" "${runs[@]}"
 end=$(date +%s)
 
 # TABLES
@@ -167,5 +162,6 @@ for corner in leakage_corners:
 show(f"Leakage power from VPWR in pW ({', '.join(leakage_corners)})", columns, leakage)
 for log in problems:
     print(f"inv_pfet_choice: a figure is missing from {log}")
+sys.exit(1 if problems else 0)
 PYTHON
 echo "inv_pfet_choice: ${#runs[@]} runs and one extraction in $((end - start)) s, $jobs_at_once at once"

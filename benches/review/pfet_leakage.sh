@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 cd "$(dirname "$0")/../.."
+source benches/review/run_decks.sh
 
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "pfet_leakage: no sky130A under PDK_ROOT (${PDK_ROOT:-unset})"; exit 1; }
 command -v ngspice > /dev/null || { echo "pfet_leakage: ngspice is not on PATH"; exit 1; }
@@ -43,13 +44,7 @@ done
 
 # RUNS
 start=$(date +%s)
-for run in "${runs[@]}"; do
-  while [ "$(jobs -rp | wc -l)" -ge "$jobs_at_once" ]; do
-    wait -n || true
-  done
-  (cd "$run" && ngspice -b deck.sp > run.log 2>&1 || true) &
-done
-wait
+run_decks "$jobs_at_once" "${runs[@]}"
 end=$(date +%s)
 
 # TABLES
@@ -96,5 +91,6 @@ for family, title in families.items():
 print("Every figure holds gmin times the supply (1.8 pA at 1.8 V, 1.6 pA at 1.6 V).")
 for log in missing:
     print(f"pfet_leakage: not every device printed a current in {log}")
+sys.exit(1 if missing else 0)
 PYTHON
 echo "pfet_leakage: ${#runs[@]} runs in $((end - start)) s, $jobs_at_once at once"
