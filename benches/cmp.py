@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""One of our cells against its nearest kit cell, in one ngspice run per corner.
-
-signoff runs this as a command bench with cell set: our cell comes from $SIGNOFF_NETLIST, and
-the kit cells are extracted into $SIGNOFF_DIR by `signoff extract`. Both cells, and the kit cell
-with sky130_fd_sc_hd__inv_1 making the complement where ours is dual-rail, see the same input
-sequence, the same ramp and 10 fF on every output. The bench prints the slowest arc, the energy
-from the supplies over the sequence, the energy from the inputs, every arc's delay and the
-leakage in every input state of each, and the two ratios that the specification judges.
-
-    python3 benches/cmp.py OURS KIT [--complement CELL] [--config TOML] [--kit-netlist FILE]...
-"""
 import argparse
 import itertools
 import math
@@ -35,7 +24,6 @@ MAX_STEP_PS = 1.0
 # At the end of each step every output must lie within this share of the supply from its rail.
 SETTLED = 0.1
 SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0"}
-GROUPS = ("ours", "kit", "pair")
 
 
 class BenchError(Exception):
@@ -165,10 +153,6 @@ def read_card(path):
 
 
 # SEQUENCE
-def state_key(inputs, values):
-    return tuple(int(values[pin]) for pin in inputs)
-
-
 def evaluate(card, output, key):
     return int(bool(card.functions[output](dict(zip(card.inputs, map(bool, key))))))
 

@@ -22,7 +22,8 @@ ramp whose 20% to 80% time is 0.1 ns (0.167 ns from rail to rail), which is the 
 both libraries' slew index. Every output carries 10 fF, X and XN on ours. The steps walk
 through every change of one input that moves the output, at every state of the other inputs
 and in both directions: 2 steps for the inverter, 9 for the XOR and 15 for the mux, where a
-step that repeats an arc or moves no output only carries the walk to the next state. A dual-rail input and its complement ramp together.
+step that repeats an arc or moves no output only carries the walk to the next state. A
+dual-rail input and its complement ramp together.
 
 At the end of every step each output must lie within 10% of the supply from the rail that the
 cell's function gives, and each output that changes must cross half the supply in the right
@@ -48,24 +49,33 @@ pair                              the kit cell with sky130_fd_sc_hd__inv_1 makin
 
 The kit's cells come out of `signoff extract` with wire capacitance only, because its Magic
 script for a kit cell turns resistance extraction off, while ours carry wire resistance as well
-(parasitics = "rc"). That difference counts against our cells. The bench's .spiceinit sets
-ngbehavior=hsa, as signoff's own simulations do. emchar does not, and the setting moves the kit
-inv_1's rise at ss by 0.3% and none of our figures (benches/review/inv_pfet_choice.sh, which
-does not set it, against cmp_inv_1).
+(parasitics = "rc"). That difference counts against our cells. With every wire resistor of our
+netlists shorted, at tt, em_inv_1 rises in 122.6 ps instead of 130.3 (delay_ratio 0.895),
+em_dcvs_xor2_1 in 445.0 ps instead of 516.0 (1.588) and em_dcvs_mux2_1 in 443.8 ps instead of
+514.0 (1.153) (benches/review/cmp_without_wire_r.sh, run on commit 26ab346 with the script
+added). The DCVS gates lose about 14% of their delay in their own wiring.
+
+The bench's .spiceinit sets ngbehavior=hsa, as signoff's own simulations do. emchar does not,
+and the setting moves the kit inv_1's rise at ss by 0.3% and none of our figures
+(benches/review/inv_pfet_choice.sh, which does not set it, against cmp_inv_1).
 
 Results
 -------
 
-=================  ======  =========  =========  =====  ==========  ==========  ======
-Cell               Corner  Ours (ps)  Kit (ps)   Ratio  Ours (fJ)   Kit (fJ)    Ratio
-=================  ======  =========  =========  =====  ==========  ==========  ======
-em_inv_1           tt      130.3      137.0      0.951  37.53       38.50       0.975
-em_inv_1           ss      159.4      176.9      0.901  29.92       30.85       0.970
-em_dcvs_xor2_1     tt      516.0      280.3      1.841  653.9       256.1       2.553
-em_dcvs_xor2_1     ss      800.2      400.3      1.999  546.0       206.3       2.647
-em_dcvs_mux2_1     tt      514.0      385.0      1.335  1107.1      407.7       2.715
-em_dcvs_mux2_1     ss      797.4      643.8      1.238  945.6       325.8       2.902
-=================  ======  =========  =========  =====  ==========  ==========  ======
+=================  ======  =========  ========  =====  =========  ========  =====  ==================  ==================
+Cell               Corner  Ours (ps)  Kit (ps)  Ratio  Ours (fJ)  Kit (fJ)  Ratio  Ours (um2)          Kit (um2)
+=================  ======  =========  ========  =====  =========  ========  =====  ==================  ==================
+em_inv_1           tt      130.3      137.0     0.951  37.53      38.50     0.975  3.2844 / 5.0336     3.7536 / 5.6320
+em_inv_1           ss      159.4      176.9     0.901  29.92      30.85     0.970
+em_dcvs_xor2_1     tt      516.0      280.3     1.841  653.9      256.1     2.553  10.9480 / 14.2428   8.7584 / 11.5200
+em_dcvs_xor2_1     ss      800.2      400.3     1.999  546.0      206.3     2.647
+em_dcvs_mux2_1     tt      514.0      385.0     1.335  1107.1     407.7     2.715  10.9480 / 14.2428   11.2608 / 14.4640
+em_dcvs_mux2_1     ss      797.4      643.8     1.238  945.6      325.8     2.902
+=================  ======  =========  ========  =====  =========  ========  =====  ==================  ==================
+
+Each area is given as outline / bounding box. The outline is the prBoundary for ours and the LEF
+SIZE for the kit's, and the bounding box spans every shape on every layer, which is what
+signoff's size rows measure (benches/review/kit_area.py on commit bf4e6e4).
 
 em_inv_1 meets its binding row (at most 1.0) at both corners and misses the goal of 0.8. The
 DCVS gates miss both, and their rows stand on signoff/pending with these ratios. Our slowest arc
@@ -87,21 +97,6 @@ em_dcvs_mux2_1     ss      872.6        0.914       583.1        1.622
 The input energy is 6.54 fJ for em_inv_1 against 7.85 fJ for the kit's inv_1 at tt, or 2.02
 and 2.42 fF of input capacitance. The XOR's four pins take 52.8 fJ over its sequence against
 70.4 fJ for the kit's two, and the mux's six 58.5 fJ against 61.2 fJ.
-
-Area
-----
-
-The outline is the prBoundary for ours and the LEF SIZE for the kit's. The bounding box spans
-every shape on every layer, which is what signoff's size rows measure
-(benches/review/kit_area.py on commit bf4e6e4).
-
-=================  ============  ==========  =========================  ============  ==========
-Cell               Outline um2   Box um2     Kit cell                   Outline um2   Box um2
-=================  ============  ==========  =========================  ============  ==========
-em_inv_1           3.2844        5.0336      sky130_fd_sc_hd__inv_1     3.7536        5.6320
-em_dcvs_xor2_1     10.9480       14.2428     sky130_fd_sc_hd__xor2_1    8.7584        11.5200
-em_dcvs_mux2_1     10.9480       14.2428     sky130_fd_sc_hd__mux2_1    11.2608       14.4640
-=================  ============  ==========  =========================  ============  ==========
 
 Why the DCVS gates are slow
 ---------------------------
@@ -169,12 +164,12 @@ characterised sizes.
 
 Off current of pfet_01v8 at tt, L 0.15, gate at source and 1.80 V across, in pA:
 
-=======  ========  ========  ========  ========  ========  ========  ========
-Library  W 0.42    W 0.55    W 0.64    W 0.775   W 0.84    W 1.0     W 1.26
-=======  ========  ========  ========  ========  ========  ========  ========
-combined 14.4      61.3      109.9     181.5     213.0     282.0     304.4
-ngspice  14.4      61.3      351.0     511.0     578.1     282.0     51.7
-=======  ========  ========  ========  ========  ========  ========  ========
+=========  =========  =========  =========  =========  =========  =========  =========
+Library    W 0.42     W 0.55     W 0.64     W 0.775    W 0.84     W 1.0      W 1.26
+=========  =========  =========  =========  =========  =========  =========  =========
+combined   14.4       61.3       109.9      181.5      213.0      282.0      304.4
+ngspice    14.4       61.3       351.0      511.0      578.1      282.0      51.7
+=========  =========  =========  =========  =========  =========  =========  =========
 
 The two agree at the bin edges 0.42, 0.55 and 1.0 um. In the combined models, the ones that sign
 off our cells, the off current rises with W at L 0.15, and em_inv_1 leaks 326.8 pW with A high.

@@ -1,10 +1,4 @@
 #!/usr/bin/env python3
-"""The kit comparisons' figures at tt against our Liberty and the kit's, at 0.1 ns and 10 fF.
-
-Our Liberty comes from emchar on the same extracted netlists, so each of our arcs must agree
-closely. The kit's Liberty is a coarse source, because today's models simulate the kit's cells
-slower on rise than its tables say, so its arcs and the ratios get a wider band.
-"""
 import argparse
 import bisect
 import math
