@@ -10,6 +10,8 @@ import tomllib
 from collections import deque
 from pathlib import Path
 
+from bench_env import BenchError, environment
+
 ROOT = Path(__file__).resolve().parent.parent
 
 # STIMULUS
@@ -24,17 +26,6 @@ MAX_STEP_PS = 1.0
 # At the end of each step every output must lie within this share of the supply from its rail.
 SETTLED = 0.1
 SUPPLY_PORTS = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0"}
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 # FUNCTIONS

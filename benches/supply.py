@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from bench_env import BenchError, environment
+
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 TIES_SCRIPT = Path(__file__).with_name("supply_ties.tcl")
 
@@ -13,17 +15,6 @@ TIES_SCRIPT = Path(__file__).with_name("supply_ties.tcl")
 # to 2.57 and the rails are 0.48 um wide.
 NWELL_POINT = (0.02, 1.60)
 SUBSTRATE_POINT = (0.02, 0.60)
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def subckt_ports(netlist, cell):

@@ -321,4 +321,6 @@ minutes of processor time. The cards then took 35 fF as the last load and a 4.99
 the `make lib` of commit 56deb6d (--jobs 8, three other ngspice processes on the machine) ran
 them in 199 to 275 s each, 32 minutes of processor time, so about 16 minutes on two cores. In
 .ci/run on a fresh clone of commit 56deb6d, pinned to two cores, the lib stage took 861.7 s
-and the whole run 18 min 36 s.
+and the whole run 18 min 36 s. The same decks took 962.6 s in the run of commit fd6643f and
+464.6 s in the run of commit 26ab346, whose whole run took 10 min 47 s, so the load of the rest
+of the machine moves this stage by a factor of two.

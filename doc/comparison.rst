@@ -53,7 +53,10 @@ script for a kit cell turns resistance extraction off, while ours carry wire res
 netlists shorted, at tt, em_inv_1 rises in 122.6 ps instead of 130.3 (delay_ratio 0.895),
 em_dcvs_xor2_1 in 445.0 ps instead of 516.0 (1.588) and em_dcvs_mux2_1 in 443.8 ps instead of
 514.0 (1.153) (benches/review/cmp_without_wire_r.sh, run on commit 26ab346 with the script
-added). The DCVS gates lose about 14% of their delay in their own wiring.
+added). The DCVS gates lose about 14% of their delay in their own wiring. In the extraction of
+em_dcvs_xor2_1 VPWR reaches each pfet source through about 0.69 kOhm (two 1.30 kOhm branches
+joined by 0.14 kOhm), and X and XN carry 0.5 to 0.7 kOhm segments, which a later layout revision
+can shorten.
 
 The bench's .spiceinit sets ngbehavior=hsa, as signoff's own simulations do. emchar does not,
 and the setting moves the kit inv_1's rise at ss by 0.3% and none of our figures

@@ -27,6 +27,17 @@ def figures(text):
     return values
 
 
+def edited(test, old, new):
+    """A copy of the ideal inverters with one line replaced, in a folder that the test removes."""
+    text = (CASES / "ideal_inv.spice").read_text()
+    test.assertIn(old, text)
+    folder = tempfile.TemporaryDirectory()
+    test.addCleanup(folder.cleanup)
+    netlist = Path(folder.name) / "edited.spice"
+    netlist.write_text(text.replace(old, new, 1))
+    return netlist
+
+
 # IDEAL CELLS
 # tests/cases/cmp holds ideal cells whose delays are lossless lines and whose supply current is
 # one resistor, so that every figure can be worked out by hand.
@@ -71,13 +82,7 @@ class HandCalculations(unittest.TestCase):
 
     # 10 fF on A, charged once to 1.8 V, draws 32.4 fJ from a driver's supply.
     def test_input_energy_by_hand(self):
-        text = (CASES / "ideal_inv.spice").read_text().replace(
-            "Rsupply VPWR VGND 1800", "Rsupply VPWR VGND 1800\nCin A VGND 10f", 1)
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        netlist = Path(folder.name) / "loaded.spice"
-        netlist.write_text(text)
-        values = self.inverters(netlist)
+        values = self.inverters(edited(self, "Rsupply VPWR VGND 1800", "Rsupply VPWR VGND 1800\nCin A VGND 10f"))
         self.assertAlmostEqual(values["ours_input_energy_fj"], 32.4, delta=0.1)
         self.assertAlmostEqual(values["kit_input_energy_fj"], 0, delta=0.01)
 
@@ -139,23 +144,13 @@ class Refusals(unittest.TestCase):
 
     # An inverter whose output never leaves the rail must not give a delay.
     def test_output_that_does_not_switch(self):
-        text = (CASES / "ideal_inv.spice").read_text().replace(
-            "BY Y VGND V = v(VPWR, VGND) - max(v(far50, VGND), v(far100, VGND))", "BY Y VGND V = 0", 1)
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        netlist = Path(folder.name) / "stuck.spice"
-        netlist.write_text(text)
+        netlist = edited(self, "BY Y VGND V = v(VPWR, VGND) - max(v(far50, VGND), v(far100, VGND))", "BY Y VGND V = 0")
         result = Bench(self, netlist).run("em_inv_1", "sky130_fd_sc_hd__inv_1", "--kit-netlist", str(netlist))
         self.refuse(result, "Y of ours did not cross")
 
     # A buffer in place of the inverter switches the wrong way at every step.
     def test_swapped_sense(self):
-        text = (CASES / "ideal_inv.spice").read_text().replace(
-            "BY Y VGND V = v(VPWR, VGND) - v(far, VGND)", "BY Y VGND V = v(far, VGND)", 1)
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        netlist = Path(folder.name) / "buffer.spice"
-        netlist.write_text(text)
+        netlist = edited(self, "BY Y VGND V = v(VPWR, VGND) - v(far, VGND)", "BY Y VGND V = v(far, VGND)")
         result = Bench(self, netlist).run("em_inv_1", "sky130_fd_sc_hd__inv_1", "--kit-netlist", str(netlist))
         self.refuse(result, "Y of kit reads")
 
