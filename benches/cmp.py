@@ -10,7 +10,7 @@ import tomllib
 from collections import deque
 from pathlib import Path
 
-from bench_env import BenchError, environment
+from bench_env import BenchError, environment, subckt_ports
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -220,21 +220,6 @@ def states_along(card, flips, start=None):
 
 
 # NETLISTS
-def subckt_ports(text, cell, where):
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [word for word in words[2:] if "=" not in word]
-    raise BenchError(f"{where} has no .subckt {cell}")
-
-
-def read_netlist(path, cell):
-    if not Path(path).is_file():
-        raise BenchError(f"no netlist {path} for {cell}")
-    return subckt_ports(Path(path).read_text(), cell, path)
-
-
 def check_kit_ports(card, kit, ports):
     signals = sorted(port for port in ports if port not in SUPPLY_PORTS)
     expected = sorted(card.inputs + card.true_outputs)
@@ -556,11 +541,10 @@ def figures(layout, flips, time, waves, leakage, vdd):
         results[f"{group}_input_energy_fj"] = inputs * 1e15
         for arc in sorted(arcs):
             results[f"{group}_delay_{'_'.join(arc)}_ps"] = max(arcs[arc]) * 1e12
-        values = [leakage[(g, state)] for (g, state) in leakage if g == group]
-        for (g, state), value in sorted(leakage.items()):
-            if g == group:
-                results[f"{group}_leakage_{state}_pw"] = value * 1e12
-        results[f"{group}_leakage_mean_pw"] = sum(values) / len(values) * 1e12
+        states = {state: value for (owner, state), value in sorted(leakage.items()) if owner == group}
+        for state, value in states.items():
+            results[f"{group}_leakage_{state}_pw"] = value * 1e12
+        results[f"{group}_leakage_mean_pw"] = sum(states.values()) / len(states) * 1e12
     for group in layout.groups[1:]:
         prefix = "" if group == "kit" else "pair_"
         if measured[group][2] <= 0 or measured[group][3] <= 0:
@@ -597,9 +581,9 @@ def main(argv=None):
                         else extract_kit(arguments.config, kit_cells, folder))
         if len(kit_netlists) != len(kit_cells):
             raise BenchError(f"{len(kit_netlists)} kit netlists given for {len(kit_cells)} kit cells")
-        ports = {card.name: read_netlist(netlist, card.name)}
+        ports = {card.name: subckt_ports(netlist, card.name)}
         for cell, path in zip(kit_cells, kit_netlists):
-            ports[cell] = read_netlist(path, cell)
+            ports[cell] = subckt_ports(path, cell)
         check_kit_ports(card, arguments.kit, ports[arguments.kit])
         if arguments.complement and sorted(p for p in ports[arguments.complement] if p not in SUPPLY_PORTS) != ["A", "Y"]:
             raise BenchError(f"{arguments.complement} is not an inverter with pins A and Y")

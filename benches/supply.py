@@ -6,7 +6,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from bench_env import BenchError, environment
+from bench_env import BenchError, environment, subckt_ports
 
 MAGICRC = "sky130A/libs.tech/magic/sky130A.magicrc"
 TIES_SCRIPT = Path(__file__).with_name("supply_ties.tcl")
@@ -15,16 +15,6 @@ TIES_SCRIPT = Path(__file__).with_name("supply_ties.tcl")
 # to 2.57 and the rails are 0.48 um wide.
 NWELL_POINT = (0.02, 1.60)
 SUBSTRATE_POINT = (0.02, 0.60)
-
-
-def subckt_ports(netlist, cell):
-    text = Path(netlist).read_text()
-    lines = re.sub(r"\n\+", " ", text).splitlines()
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise BenchError(f"{netlist} has no .subckt {cell}")
 
 
 # SUPPLY CURRENT

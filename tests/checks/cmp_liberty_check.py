@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import bisect
+import itertools
 import math
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cmp  # noqa: E402
-from liberty_input import CheckError, number, parse_liberty, numbers  # noqa: E402
+from liberty_input import CheckError, number, parse_liberty, table  # noqa: E402
 
 SLEW_NS = cmp.SLEW_NS
 LOAD_PF = cmp.LOAD_FF * 1e-3
@@ -61,11 +62,9 @@ def bench_arcs(values, group):
     arcs = {}
     prefix = f"{group}_delay_"
     for name, value in values.items():
-        if not (name.startswith(prefix) and name.endswith("_ps")):
+        if not (name.startswith(prefix) and name.endswith("_ps")) or name == f"{group}_delay_ps":
             continue
         words = name[len(prefix):-len("_ps")].split("_")
-        if name == f"{group}_delay_ps":
-            continue
         if len(words) != 4 or words[1] not in ("rise", "fall") or words[3] not in ("rise", "fall"):
             raise CheckError(f"figure {name} does not name an arc")
         key = (words[0], words[2], words[3])
@@ -76,11 +75,6 @@ def bench_arcs(values, group):
 
 
 # LIBERTY
-def library_of(text, where):
-    root = parse_liberty(text)
-    return root if root.kind == "library" else root.child("library", where)
-
-
 def templates(library):
     found = {}
     for kind in ("lu_table_template", "power_lut_template"):
@@ -93,39 +87,15 @@ def templates(library):
     return found
 
 
-def cell_of(library, name):
-    cells = [group for group in library.children("cell") if group.arguments and group.arguments[0] == name]
-    if len(cells) != 1:
-        raise CheckError(f"the Liberty has {len(cells)} cells named {name}")
-    return cells[0]
-
-
-def pin_of(cell, name):
-    pins = [group for group in cell.children("pin") if group.arguments and group.arguments[0] == name]
-    if len(pins) != 1:
-        raise CheckError(f"{cell.arguments[0]} has {len(pins)} pins named {name}")
-    return pins[0]
-
-
-def interpolate(table, variables, where):
-    """A table group's value at POINT, multilinear between its index entries."""
-    indices = []
-    for position, variable in enumerate(variables, 1):
-        if variable not in POINT:
-            raise CheckError(f"{where}: no point for the table variable {variable}")
-        entries = table.complex.get(f"index_{position}", [])
-        if len(entries) != 1 or len(entries[0]) != 1:
-            raise CheckError(f"{where}: expected one index_{position}")
-        indices.append(numbers(entries[0][0], where))
-    rows = table.complex.get("values", [])
-    if len(rows) != 1:
-        raise CheckError(f"{where}: expected one values")
-    flat = [value for row in rows[0] for value in numbers(row, where)]
-    if len(flat) != math.prod(len(index) for index in indices):
-        raise CheckError(f"{where}: the values do not fill the indices")
-
+def interpolate(indices, values, variables, where):
+    """The table's value at POINT, multilinear between its index entries."""
+    if len(variables) != len(indices):
+        raise CheckError(f"{where}: {len(indices)} indices against {len(variables)} template variables")
+    nested = values[0] if len(indices) == 1 else values
     corners = []
     for index, variable in zip(indices, variables):
+        if variable not in POINT:
+            raise CheckError(f"{where}: no point for the table variable {variable}")
         target = POINT[variable]
         if len(index) == 1:
             corners.append([(0, 1.0)])
@@ -136,34 +106,31 @@ def interpolate(table, variables, where):
         share = (target - index[upper - 1]) / (index[upper] - index[upper - 1])
         corners.append([(upper - 1, 1 - share), (upper, share)])
     total = 0.0
-    strides = [math.prod(len(index) for index in indices[position + 1:]) for position in range(len(indices))]
-    for combination in _product(corners):
-        weight = math.prod(share for _, share in combination)
-        offset = sum(place * stride for (place, _), stride in zip(combination, strides))
-        total += weight * flat[offset]
+    for combination in itertools.product(*corners):
+        entry = nested
+        for place, _ in combination:
+            entry = entry[place]
+        total += math.prod(share for _, share in combination) * entry
     return total
-
-
-def _product(corners):
-    if not corners:
-        yield ()
-        return
-    for head in corners[0]:
-        for tail in _product(corners[1:]):
-            yield (head,) + tail
 
 
 def table_value(group, kind, names, where):
     tables = group.children(kind)
     if len(tables) != 1:
         raise CheckError(f"{where}: expected one {kind}, found {len(tables)}")
-    table = tables[0]
-    template = table.arguments[0] if table.arguments else ""
-    if template == "scalar":
-        return interpolate(table, [], where)
+    template = tables[0].arguments[0] if tables[0].arguments else ""
     if template not in names:
         raise CheckError(f"{where}: no template {template}")
-    return interpolate(table, names[template], f"{where} {kind}")
+    indices, values = table(group, kind, where, least=1)
+    return interpolate(indices, values, names[template], f"{where} {kind}")
+
+
+def cell_of(library, name):
+    return library.child("cell", f"Liberty cell {name}", [name])
+
+
+def pin_of(cell, name):
+    return cell.child("pin", f"Liberty {cell.arguments[0]} pin {name}", [name])
 
 
 def liberty_delays(library, cell_name, arcs):
@@ -281,7 +248,7 @@ def main(argv=None):
         libraries = []
         for path in (arguments.ours, arguments.kit):
             try:
-                libraries.append(library_of(Path(path).read_text(), path))
+                libraries.append(parse_liberty(Path(path).read_text()))
             except FileNotFoundError:
                 raise CheckError(f"no Liberty {path}")
         ours_library, kit_library = libraries

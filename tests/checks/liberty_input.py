@@ -122,14 +122,15 @@ def numbers(text, where):
     return [number(part.strip(), where) for part in text.split(",")]
 
 
-def table(group, name, where):
-    """The indices of one table group, and its values nested one list deep for each index."""
+def table(group, name, where, least=2):
+    """The indices of one table group, and its values nested one list deep for each index. A
+    table must have at least `least` indices; a one-index table's values are one row."""
     found = group.child(name, where)
     where = f"{where} {name}"
     indices = []
-    for attribute in ("index_1", "index_2", "index_3"):
+    for position, attribute in enumerate(("index_1", "index_2", "index_3"), 1):
         entries = found.complex.get(attribute, [])
-        if not entries and attribute == "index_3":
+        if not entries and position > least:
             break
         if len(entries) != 1 or len(entries[0]) != 1:
             raise CheckError(f"{where}: expected one {attribute} of one string, found {entries}")

@@ -31,12 +31,25 @@ SMALL = """library (small) {
 
 class Interpolation(unittest.TestCase):
     def library(self, text):
-        return check.library_of(text, "small")
+        return parse_liberty(text)
 
     def test_bilinear_by_hand(self):
         library = self.library(SMALL)
         delays = check.liberty_delays(library, "em_small", {("A", "Y", "rise"): 0})
         self.assertAlmostEqual(delays[("A", "Y", "rise")], 0.030, delta=1e-9)
+
+    # An input pin's own energy has one index: 10 and 30 fJ at 0.05 and 0.15 ns give 20 fJ.
+    def test_one_index_by_hand(self):
+        library = self.library("""library (small) {
+  power_lut_template (p1) { variable_1 : input_transition_time; }
+  cell (em_small) { pin (A) { internal_power () {
+    rise_power (p1) { index_1 ("0.05, 0.15"); values ("0.010, 0.030"); }
+  } } }
+}
+""")
+        power = library.child("cell", "small", ["em_small"]).child("pin", "small", ["A"]).child("internal_power", "small")
+        value = check.table_value(power, "rise_power", check.templates(library), "small")
+        self.assertAlmostEqual(value, 0.020, delta=1e-9)
 
     def test_point_outside_the_table(self):
         library = self.library(SMALL.replace('index_1 ("0.05, 0.15")', 'index_1 ("0.15, 0.25")'))
@@ -58,8 +71,8 @@ class Bands(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        cls.ours = check.library_of(OURS.read_text(), str(OURS))
-        cls.kit = check.library_of(KIT.read_text(), str(KIT))
+        cls.ours = parse_liberty(OURS.read_text())
+        cls.kit = parse_liberty(KIT.read_text())
 
     def output(self, bench, ours_scale=1.0, kit_scale=1.1, swap=None, ratio_scale=1.0, energy_scale=1.0):
         cell, kit = BENCHES[bench]
@@ -87,16 +100,21 @@ class Bands(unittest.TestCase):
                   f"energy_ratio = {energy['ours'] / energy['kit']:.6g}"]
         return "# a bench output made from the Liberty\n" + "\n".join(lines) + "\n"
 
+    # The libraries are parsed once for the class, so the bands are judged through judge();
+    # main() is run on its own refusals below.
     def run_check(self, bench, text):
         folder = tempfile.TemporaryDirectory()
         self.addCleanup(folder.cleanup)
         path = Path(folder.name) / "command.log"
         path.write_text(text)
         cell, kit = BENCHES[bench]
-        with redirect_stdout(io.StringIO()) as printed:
-            status = check.main(["--ours", str(OURS), "--kit", str(KIT), "--cards", str(ROOT / "cells"),
-                                 f"{bench}={cell},{kit},{path}"])
-        return status, printed.getvalue()
+        card = check.cmp.read_card(ROOT / "cells" / f"{cell}.toml")
+        try:
+            lines, failures = check.judge(bench, card, kit, check.read_figures(path), self.ours, self.kit,
+                                          check.operating_vdd(self.ours))
+        except CheckError as error:
+            return 1, str(error)
+        return (1 if failures else 0), "\n".join(lines)
 
     def test_agreeing_figures_pass(self):
         for bench in BENCHES:
