@@ -150,8 +150,9 @@ em_dcvs_mux2_1     ss      234.0 to 253.5                      17.9 to 29.1
 The kit's cells use pfet_01v8_hvt, and ours pfet_01v8 and nfet_01v8_lvt, so our off pfet
 dominates. Note that ngspice's default gmin (1e-12 S across each reverse-biased junction) adds
 about 1.8 pA at 1.8 V to every off device, so the smallest figures here, the kit's and our A-low
-state alike, are mostly that floor. A run of the pfet_leakage deck with .option gmin=1e-15 added gave 1.4 to
-2.3 pA for the hvt pfets at tt.
+state alike, are mostly that floor. The tt deck of benches/review/pfet_leakage.sh (commit bf4e6e4), run once
+more with .option gmin=1e-15 added, gives 1.4 to 2.3 pA for the hvt pfets and 179.8 pA for
+pfet_01v8 at W 0.775.
 
 Off current and the model library
 ---------------------------------
@@ -229,9 +230,10 @@ the kit's energy           0.85 to 1.20
 delay_ratio, energy_ratio  0.75 to 1.33     either side of a factor of two
 =========================  ===============  ===================================================
 
-On commit 803605d every figure fell inside its band. Our arcs read 0.987 to 1.026 of our
-Liberty, the kit's 0.977 to 1.203 of its own, delay_ratio 0.831 (em_inv_1), 0.935 and 0.967 of
-the Liberty ratio, our energy 0.934 to 1.000 and the kit's 0.986 to 1.037. Its tests
+In `make cmp-liberty` on the `signoff run` of commit 803605d every figure fell inside its band.
+Our arcs read 0.987 to 1.026 of our Liberty, the kit's 0.977 to 1.203 of its own, delay_ratio
+0.831 (em_inv_1), 0.935 and 0.967 of the Liberty ratio, our energy 0.934 to 1.000 and the kit's
+0.986 to 1.037. Its tests
 (tests/checks/test_cmp_liberty_check.py) hand it figures made from both Liberty files, then
 scaled just past each band, doubled, halved and with the rise and fall of each side swapped,
 and a missing figure, a garbled line, a missing file and a missing Liberty, all of which must
@@ -240,5 +242,5 @@ tests/cases/cmp whose delays are lossless lines and whose supply current is one 
 check every delay, energy and leakage against the hand values.
 
 The input energy was also compared with a second simulation. benches/review/inv_pfet_choice.sh
-measures A's charge over a rise as 2.019 fF for em_inv_1 and 2.422 fF for the kit's inv_1 at tt,
+(commit bf4e6e4) measures A's charge over a rise as 2.019 fF for em_inv_1 and 2.422 fF for the kit's inv_1 at tt,
 and 6.54 fJ and 7.85 fJ over 1.8 V squared are 2.019 and 2.423 fF.

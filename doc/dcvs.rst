@@ -132,9 +132,10 @@ OpenSTA 3.1.0 reads these tables but looks them up with the partner's load at ze
 Against the kit
 ---------------
 
-At 0.1 ns and 10 fF on each output, em_dcvs_xor2_1 is 1.84 times slower than the kit's xor2_1 at
-tt and em_dcvs_mux2_1 1.33 times slower than its mux2_1, and both draw more than 2.5 times the
-energy over the same input steps. Against the kit cell with an inverter making the complement,
-the mux is 0.96 times and the XOR 1.16 times the delay. Neither wider devices within the
-template nor inverters on the outputs bring the XOR to the kit's delay. doc/comparison.rst gives
-the figures with their runs, and the binding rows stay open in signoff/pending.
+In the `signoff run` of commit 803605d, at 0.1 ns and 10 fF on each output, em_dcvs_xor2_1 is
+1.84 times slower than the kit's xor2_1 at tt and em_dcvs_mux2_1 1.33 times slower than its
+mux2_1, and both draw more than 2.5 times the energy over the same input steps. Against the kit
+cell with an inverter making the complement, the mux is 0.96 times and the XOR 1.16 times the
+delay. Neither wider devices within the template nor inverters on the outputs bring the XOR to
+the kit's delay (benches/review/dcvs_xor2_leads.sh on commit bf4e6e4). doc/comparison.rst gives
+the figures, and the binding rows stay open in signoff/pending.
