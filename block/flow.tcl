@@ -28,7 +28,7 @@ if {$step == "place"} {
   set site_width 0.46
   set row_height 2.38
   set core_sites 52
-  set core_rows 4
+  set core_rows 5
   set margin_x [expr {6 * $site_width}]
   set margin_y $row_height
   set core_x [expr {$core_sites * $site_width}]

@@ -1,11 +1,13 @@
-// Every Emcasc row cell: inverter chains, tied inverters, and a dual-rail XOR and multiplexer.
+// Every Emcasc row cell: inverter chains, tied inverters, a dual-rail XOR and multiplexer, and dual-edge flip-flops.
 module em_proof (
   input  wire [3:0] a,
+  input  wire       clk,
   output wire [3:0] y,
   output wire [1:0] high,
   output wire [1:0] low,
   output wire       pick,
-  output wire       pick_n
+  output wire       pick_n,
+  output wire [1:0] held
 );
 
   wire [3:0] stage0, stage1, stage2, stage3, stage4;
@@ -60,5 +62,10 @@ module em_proof (
   em_dcvs_xor2_1 parity_gate (.A(a[0]), .AN(a_n[0]), .B(a[1]), .BN(a_n[1]), .X(parity), .XN(parity_n));
   em_dcvs_mux2_1 pick_gate (.A0(parity), .A0N(parity_n), .A1(a[2]), .A1N(a_n[2]), .S(a[3]), .SN(a_n[3]),
                             .X(pick), .XN(pick_n));
+
+  // DUAL-EDGE FLIP-FLOPS
+  // The multiplexer's output passes through two em_detff_1 on both edges of clk.
+  em_detff_1 hold_0 (.CLK(clk), .D(pick), .Q(held[0]));
+  em_detff_1 hold_1 (.CLK(clk), .D(held[0]), .Q(held[1]));
 
 endmodule

@@ -203,13 +203,14 @@ them are in doc/plan_amendments.rst.
    * - 19
      - em_detff_1 writes a weak 0 into stage 2
      - breaks a requirement
-     - Open, for the cell's design
-     - Not built yet: review:detff_weak_zero, cell:em_detff_1
+     - N3 and N6 gated by X1 and X2, which swing rail to rail
+     - benches/review/detff_design/study.py, rounds 1 to 5 of its results.txt; doc/detff.rst
    * - 20
      - em_detff_1 retention at fs is below the specification
      - breaks a requirement
-     - Open, for the cell's design
-     - Not built yet: review:detff_retention_fs, skew:emcasc_skew
+     - Headers SP1 and SP2 0.25 um long
+     - benches/review/detff_design/study.py, rounds 1 to 5 of its results.txt; doc/detff.rst.
+       Not built yet: skew:emcasc_skew
 
 15. em_dcvs_xor2_1 with X at 5 fF and B rising at 0.1 ns slew: X rises in 251.7 ps with XN at
     5 fF and in 827.7 ps with XN at 60 fF at tt (415.3 and 1458.7 ps at ss), from
@@ -233,10 +234,15 @@ them are in doc/plan_amendments.rst.
     data bits and published as min_pulse_width in Liberty, Verilog and the datasheet.
 19. Y reaches only VPWR less an nfet threshold through N1 or N4. At ss a clean capture of 0
     leaves Y2 near 0.67 V, and Q takes 248.5 ps to fall into 5 fF, from detff_rise_hold.sp (its
-    reference clock-to-Q). The cell's design must answer this before the cell is drawn.
+    reference clock-to-Q). The cell's design must answer this before the cell is drawn. It is
+    answered by moving N3 and N6 onto X1 and X2 (doc/detff.rst): at ss with 10 fF on Q, Q falls
+    in 207.9 and 154.0 ps at the two edges against 612.4 and 538.7 ps for the study netlist
+    (study.py round 4).
 20. The 384.1 ns of finding 16 is below the 500 ns that retention_time asks. At ss, 1.60 V and
     100 C the same deck gives 4060 ns. The stage-1 header and footer must leak less, or the
-    stored node must be held, before the cell is drawn.
+    stored node must be held, before the cell is drawn. With headers 0.25 um long and stage 2 on
+    X, the drawn cell's extraction held each latch and bit to 50 us at every corner study.py runs
+    (round 5, doc/detff.rst).
 
 Review of the amendments
 ------------------------
@@ -282,8 +288,8 @@ come from a scratch copy of the named study deck with the change given, which is
    * - 26
      - em_detff_1's retention is short at more corners than fs
      - breaks a requirement
-     - Open, hvt header first
-     - Not built yet: review:detff_retention_fs
+     - Headers 0.25 um long within pfet_01v8, so no hvt header
+     - benches/review/detff_design/study.py, rounds 1 to 5 of its results.txt; doc/detff.rst
    * - 27
      - The new searches stretch the characterisation budget
      - costs time
@@ -318,6 +324,8 @@ come from a scratch copy of the named study deck with the change given, which is
     (detff_opaque_float.sp with its CORNER lines changed). With SP1 and SP2 as pfet_01v8_hvt, P2
     stays on for 5 us at both, for 3.4 to 3.5% more D to Q1 fall delay (a variant of the same
     deck). The hvt header is the first candidate, and it needs an hvtp region in the template.
+    It was not taken, because pfet_01v8 headers 0.25 um long hold every corner that study.py
+    runs (doc/detff.rst).
 27. Hold over both prior values of Q and the pulse-width searches take em_detff_1 from 72 to 112
     to 120 bisections a corner. That is about 33 minutes for both flip-flops at two corners on
     two cores at 1 s a transient, against the plan's 12. The budget is set again from the timed

@@ -46,6 +46,7 @@ const std::vector<Generator>& library() {
       {"em_conb_1", [] { return tie("em_conb_1"); }},
       {"em_dcvs_xor2_1", [] { return dcvs("em_dcvs_xor2_1", xor2Gates()); }},
       {"em_dcvs_mux2_1", [] { return dcvs("em_dcvs_mux2_1", mux2Gates()); }},
+      {"em_detff_1", [] { return detff("em_detff_1"); }},
   };
   return generators;
 }

@@ -35,6 +35,7 @@ struct DcvsGates {
 
 geom::Cell inverter(const std::string& name);
 geom::Cell dcvs(const std::string& name, const DcvsGates& gates);
+geom::Cell detff(const std::string& name);
 geom::Cell tap(const std::string& name);
 geom::Cell fill(const std::string& name, int sites);
 geom::Cell tie(const std::string& name);

@@ -300,7 +300,7 @@ CellCard parseCard(const std::string& text, const std::string& source) {
   if (card.kind == CellKind::Flop) {
     const toml::table* flop = root["flop"].as_table();
     if (!flop) fail(source, "a flop cell needs a flop table");
-    checkKeys(*flop, {"clock", "data", "output", "edges", "constraint_slew_ns"}, "flop.", source);
+    checkKeys(*flop, {"clock", "data", "output", "edges", "constraint_slew_ns", "constraints"}, "flop.", source);
     card.flop.clock = requireString(*flop, "clock", "flop", source);
     card.flop.data = requireString(*flop, "data", "flop", source);
     card.flop.output = requireString(*flop, "output", "flop", source);
@@ -308,9 +308,16 @@ CellCard parseCard(const std::string& text, const std::string& source) {
     if (!edges || edges->size() != 2 || (*edges)[0].value<std::string>() != std::optional<std::string>("rise") ||
         (*edges)[1].value<std::string>() != std::optional<std::string>("fall"))
       fail(source, "flop.edges must be [\"rise\", \"fall\"]; only dual-edge flops are characterised");
+    if (const toml::node* constraints = flop->get("constraints")) {
+      auto value = constraints->value<bool>();
+      if (!value) fail(source, "flop.constraints is not true or false");
+      card.flop.constraints = *value;
+    }
     const toml::array* slews = (*flop)["constraint_slew_ns"].as_array();
-    if (!slews) fail(source, "flop has no list constraint_slew_ns");
-    for (const toml::node& node : *slews) {
+    if (!card.flop.constraints && flop->get("constraint_slew_ns"))
+      fail(source, "a flop with constraints = false has no constraint_slew_ns");
+    if (!slews && card.flop.constraints) fail(source, "flop has no list constraint_slew_ns");
+    for (const toml::node& node : slews ? *slews : toml::array{}) {
       auto value = node.value<double>();
       if (!value || !std::isfinite(*value) || *value <= 0)
         fail(source, "flop.constraint_slew_ns holds a value that is not a positive number");
@@ -318,7 +325,7 @@ CellCard parseCard(const std::string& text, const std::string& source) {
         fail(source, "flop.constraint_slew_ns does not increase");
       card.flop.constraintSlewNs.push_back(*value);
     }
-    if (card.flop.constraintSlewNs.size() != 3)
+    if (card.flop.constraints && card.flop.constraintSlewNs.size() != 3)
       fail(source, "flop.constraint_slew_ns has " + std::to_string(card.flop.constraintSlewNs.size()) + " values, not 3");
     if (card.inputs() != std::vector<std::string>{card.flop.clock, card.flop.data} &&
         card.inputs() != std::vector<std::string>{card.flop.data, card.flop.clock})
@@ -363,7 +370,7 @@ CellCard parseCard(const std::string& text, const std::string& source) {
       card.stated.complementIndex =
           indexOf(card.grid.complementLoadPf, card.stated.complementLoadPf, "complement_load_pf", source);
     }
-    if (card.kind == CellKind::Flop)
+    if (card.kind == CellKind::Flop && card.flop.constraints)
       card.stated.constraintIndex = indexOf(card.flop.constraintSlewNs, card.stated.slewNs, "slew_ns (in constraint_slew_ns)", source);
   } else if (grid || stated) {
     fail(source, "a " + kind + " cell has no timing, so no grid or stated table");

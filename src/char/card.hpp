@@ -25,6 +25,7 @@ struct Flop {
   std::string data;
   std::string output;
   std::vector<double> constraintSlewNs;  // 3 values, clock and data slews of setup and hold
+  bool constraints = true;               // setup, hold and least-pulse searches
 };
 
 struct SupplyPin {

@@ -170,7 +170,10 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     // FIGURES OF MERIT
     out << "\n## Power, delay and figures of merit\n\n";
     if (card.kind == CellKind::Flop)
-      out << "D is the least D to Q delay, the setup plus clock-to-Q of the slower clock edge and data edge, at "
+      out << (card.flop.constraints
+                  ? "D is the least D to Q delay, the setup plus clock-to-Q of the slower clock edge and data edge, at "
+                  : "D is the slower clock-to-Q of the two clock edges and two data edges, with no setup, since this "
+                    "characterisation ran no constraint searches, at ")
           << point << ". P is the average power drawn from the supplies while " << card.flop.clock << " runs at "
           << general(card.stated.frequencyMhz) << " MHz and " << card.flop.data
           << " changes once each half period, so that both edges store a new bit; it includes the load's CV2 and the "
@@ -196,7 +199,7 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     out << "\n| D, " << typical.figures.arcInput << " to " << typical.figures.arcOutput << " | ps |";
     for (const auto& model : corners)
       out << " " << fixed(model.figures.delayNs * 1000, 2) << " (" << model.figures.arcEdge << ") |";
-    if (card.kind == CellKind::Flop) {
+    if (card.kind == CellKind::Flop && card.flop.constraints) {
       out << "\n| setup in D | ps |";
       for (const auto& model : corners) out << " " << fixed(model.figures.setupNs * 1000, 2) << " |";
       out << "\n| clock-to-Q in D | ps |";
@@ -274,7 +277,7 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
         grid(out, "Energy, output falling (fJ)", model, own.fallPower, 1000, 3, deckPattern);
       }
     }
-    if (card.kind == CellKind::Flop) constraints(out, corners);
+    if (card.kind == CellKind::Flop && card.flop.constraints) constraints(out, corners);
   } else {
     out << "\n## Power and delay\n\nNo output of the cell ever switches, so it has no delay, no switching energy and "
            "no PDP, EDP or PEP. Its power is its leakage.\n";

@@ -44,8 +44,10 @@ class FlopDeck {
     declare();
     leakage();
     tables();
-    searches();
-    pulseWidth();
+    if (card_.flop.constraints) {
+      searches();
+      pulseWidth();
+    }
     out_ << "echo \"emchar end\"\n.endc\n.end\n";
     return out_.str();
   }
@@ -71,9 +73,12 @@ class FlopDeck {
     for (double load : card_.grid.loadPf) out_ << " " << deckNumber(load * 1e-12);
     out_ << "\ncompose holds values";
     for (double load : card_.grid.loadPf) out_ << " " << deckNumber(holdFor(load));
-    out_ << "\ncompose cramps values";
-    for (double slew : card_.flop.constraintSlewNs) out_ << " " << deckNumber(slew / slewShare * 1e-9);
     out_ << "\n";
+    if (card_.flop.constraints) {
+      out_ << "compose cramps values";
+      for (double slew : card_.flop.constraintSlewNs) out_ << " " << deckNumber(slew / slewShare * 1e-9);
+      out_ << "\n";
+    }
     for (const char* name : {"i", "j", "rc", "rd", "hold", "load", "t_p1", "t_p1e", "t_du", "t_due",
                              "t_m1", "t_m1e", "t_n", "t_ne", "t_dw", "t_dwe", "t_m2", "t_m2e", "t_end", "stop",
                              "t_m1mid", "t_m2mid", "x1", "x1e", "x2", "x2e", "x3", "x3e", "quiet", "pad1", "pad2",

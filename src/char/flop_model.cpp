@@ -140,6 +140,8 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
       }
     model.arcs.push_back(arc);
 
+    if (!flop.constraints) continue;
+
     // PULSE WIDTH: the rising edge closes a low pulse, the falling edge a high one
     double pulse = std::max(reader.get("w 1"), reader.get("w 0")) * 1e9;
     if (!(pulse > 0)) throw std::runtime_error(reader.where() + "the least clock pulse is not positive");
@@ -173,10 +175,11 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
   model.capacitance[flop.clock] = clockCapacitance;
   model.capacitance[flop.data] = dataCapacitance;
 
-  // D TO Q: the slower of each clock edge and data edge, setup plus clock-to-Q
+  // D TO Q: the slower of each clock edge and data edge, setup plus clock-to-Q. Without the
+  // constraint searches it is the slower clock-to-Q alone, from the clock.
   const std::size_t ci = card.stated.constraintIndex;
   Figures& figures = model.figures;
-  figures.arcInput = flop.data;
+  figures.arcInput = flop.constraints ? flop.data : flop.clock;
   figures.arcOutput = flop.output;
   bool first = true;
   for (const auto& arc : model.arcs) {
@@ -184,7 +187,8 @@ CellModel buildFlopModel(const Plan& rise, const Measures& riseMeasures, const P
       const Constraint* setup = nullptr;
       for (const auto& constraint : model.constraints)
         if (constraint.setup && constraint.clockEdge == *arc.clockEdge) setup = &constraint;
-      double setupNs = (dataRises ? setup->rise : setup->fall)[ci][ci];
+      if (flop.constraints && !setup) throw std::runtime_error(card.name + ": a clock edge lacks its setup");
+      double setupNs = setup ? (dataRises ? setup->rise : setup->fall)[ci][ci] : 0;
       double clockToQ = (dataRises ? arc.cellRise : arc.cellFall)[si][sj];
       if (first || setupNs + clockToQ > figures.delayNs) {
         first = false;

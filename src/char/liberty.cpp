@@ -136,12 +136,14 @@ void flopCell(std::ostringstream& out, const CellModel& model) {
 
   // CLOCK
   inputPin(out, model, flop.clock, true);
-  out << "      timing () {\n";
-  out << "        related_pin : \"" << flop.clock << "\";\n";
-  out << "        timing_type : min_pulse_width;\n";
-  scalar(out, "        ", "rise_constraint", model.minPulseHighNs);
-  scalar(out, "        ", "fall_constraint", model.minPulseLowNs);
-  out << "      }\n";
+  if (flop.constraints) {
+    out << "      timing () {\n";
+    out << "        related_pin : \"" << flop.clock << "\";\n";
+    out << "        timing_type : min_pulse_width;\n";
+    scalar(out, "        ", "rise_constraint", model.minPulseHighNs);
+    scalar(out, "        ", "fall_constraint", model.minPulseLowNs);
+    out << "      }\n";
+  }
   out << "      internal_power () {\n";
   for (const auto& [group, values] : {std::make_pair("rise_power", &model.clockRisePower),
                                       std::make_pair("fall_power", &model.clockFallPower)}) {

@@ -203,8 +203,10 @@ std::vector<std::string> Plan::expectedKeys() const {
         for (const char* kind : {"x", "s", "h", "a", "b"})
           for (const char* edge : {"r", "f"})
             keys.push_back(std::string(kind) + " " + std::to_string(ci) + " " + std::to_string(di) + " " + edge);
-    keys.push_back("w 1");  // least pulse that stores 1, and 0
-    keys.push_back("w 0");
+    if (card.flop.constraints) {
+      keys.push_back("w 1");  // least pulse that stores 1, and 0
+      keys.push_back("w 0");
+    }
     keys.push_back("end");
     return keys;
   }

@@ -91,6 +91,7 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
     }
     // $setuphold takes the larger limit of the two data edges, and may be negative.
     for (Edge clockEdge : {Edge::Rise, Edge::Fall}) {
+      if (!flop.constraints) break;
       double setup = 0, hold = 0;
       bool haveSetup = false, haveHold = false;
       for (const auto& constraint : typical.constraints) {
@@ -109,10 +110,12 @@ std::string verilogText(const CellModel& typical, const std::string& generator, 
           << flop.data << ", " << delay(setup) << ", " << delay(hold) << ");\n";
     }
     // Yosys has no $width rule, so its read of the model skips them.
-    out << "`ifndef YOSYS\n";
-    out << "        $width(posedge " << flop.clock << ", " << delay(typical.minPulseHighNs) << ");\n";
-    out << "        $width(negedge " << flop.clock << ", " << delay(typical.minPulseLowNs) << ");\n";
-    out << "`endif\n";
+    if (flop.constraints) {
+      out << "`ifndef YOSYS\n";
+      out << "        $width(posedge " << flop.clock << ", " << delay(typical.minPulseHighNs) << ");\n";
+      out << "        $width(negedge " << flop.clock << ", " << delay(typical.minPulseLowNs) << ");\n";
+      out << "`endif\n";
+    }
     out << "    endspecify\n";
   } else if (!typical.arcs.empty()) {
     const std::size_t i = card.stated.slewIndex;

@@ -789,6 +789,59 @@ BOOST_AUTO_TEST_CASE(flop_views) {
   BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
 }
 
+// A card may leave out the setup, hold and pulse searches; its decks, plan and views then
+// carry clock-to-Q, power and leakage alone.
+const std::string clockToQOnly =
+    "[flop]\nclock = \"CLK\"\ndata = \"D\"\noutput = \"Q\"\nedges = [\"rise\", \"fall\"]\nconstraints = false\n";
+
+BOOST_AUTO_TEST_CASE(flop_without_constraints) {
+  CellCard card = parseCard(flopCard(clockToQOnly), "card");
+  BOOST_CHECK(!card.flop.constraints);
+  BOOST_CHECK(card.flop.constraintSlewNs.empty());
+  std::vector<Plan> plans = makeFlopPlans(card, typical());
+  BOOST_CHECK_EQUAL(plans[0].expectedKeys().size(), 4u * 2u + 49u * 19u + 1u);
+  BOOST_CHECK_EQUAL(plans[1].expectedKeys().size(), 49u * 19u + 1u);
+  std::vector<std::string> ports = {"CLK", "D", "Q", "VGND", "VNB", "VPB", "VPWR"};
+  std::string deck = deckText(plans[0], "/abs/em_detff_1.spice", ports, "/pdk/sky130.lib.spice");
+  BOOST_CHECK(has(deck, "meas tran r_d trig v(clk)"));
+  BOOST_CHECK(!has(deck, "* PULSE WIDTH"));
+  BOOST_CHECK(!has(deck, "emchar h "));
+  BOOST_CHECK(!has(deck, "compose cramps"));
+  Measures rise = cleanFlopMeasures(plans[0]);
+  Measures fall = cleanFlopMeasures(plans[1]);
+  rise["k 3 3 r d"] = 0.08e-9;
+  fall["k 3 3 f d"] = 0.07e-9;
+  CellModel model = buildFlopModel(plans[0], rise, plans[1], fall, 8.28);
+  BOOST_CHECK(model.constraints.empty());
+  BOOST_CHECK_EQUAL(model.figures.arcInput, "CLK");
+  BOOST_CHECK_CLOSE(model.figures.delayNs, 0.08, 1e-6);
+  BOOST_CHECK_EQUAL(model.figures.setupNs, 0.0);
+  std::string liberty = libertyText("emcasc__tt", typical(), {model}, "emchar");
+  BOOST_CHECK(has(liberty, "timing_type : rising_edge;"));
+  BOOST_CHECK(has(liberty, "timing_type : falling_edge;"));
+  BOOST_CHECK(!has(liberty, "setup_rising"));
+  BOOST_CHECK(!has(liberty, "min_pulse_width"));
+  std::string verilog = verilogText(model, "emchar", "lib/emcasc__tt.lib");
+  BOOST_CHECK(has(verilog, "always @(posedge CLK or negedge CLK) state <= D;"));
+  BOOST_CHECK(has(verilog, "(posedge CLK => (Q +: D))"));
+  BOOST_CHECK(!has(verilog, "$setuphold"));
+  BOOST_CHECK(!has(verilog, "$width"));
+  std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
+  BOOST_CHECK(!has(sheet, "## Setup, hold and pulse width"));
+  BOOST_CHECK(has(sheet, "with no setup, since this characterisation ran no constraint searches"));
+}
+
+BOOST_AUTO_TEST_CASE(flop_constraints_key_is_checked) {
+  std::string listed = clockToQOnly + "constraint_slew_ns = [0.025, 0.1, 0.6]\n";
+  BOOST_CHECK(has(messageOf([&] { parseCard(flopCard(listed), "card"); }), "has no constraint_slew_ns"));
+  std::string garbled = clockToQOnly;
+  garbled.replace(garbled.find("false"), 5, "\"no\"");
+  BOOST_CHECK(has(messageOf([&] { parseCard(flopCard(garbled), "card"); }), "flop.constraints is not true or false"));
+  std::string searched = clockToQOnly;
+  searched.replace(searched.find("false"), 5, "true");
+  BOOST_CHECK(has(messageOf([&] { parseCard(flopCard(searched), "card"); }), "no list constraint_slew_ns"));
+}
+
 BOOST_AUTO_TEST_SUITE_END()
 
 // DUAL-RAIL CELLS

@@ -5,10 +5,11 @@ dual-edge flip-flop with DCVS gates for a dual-rail datapath, on its own 2.38 um
 site). Every layout is drawn by our C++17 generator, emgen, every timing and power view comes
 from our characteriser, emchar, and every view is rebuilt from source and judged by `signoff`.
 
-The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1, em_fill_2 and the DCVS
-gates em_dcvs_xor2_1 and em_dcvs_mux2_1. doc/template.rst gives the row and the cells,
-doc/dcvs.rst the DCVS gates, doc/comparison.rst how each cell compares with its nearest kit
-cell, and signoff/pending lists every cell, figure and check that is not met yet.
+The cells drawn so far are em_inv_1, em_conb_1, em_tap_1, em_fill_1, em_fill_2, the DCVS
+gates em_dcvs_xor2_1 and em_dcvs_mux2_1, and the dual-edge flip-flop em_detff_1.
+doc/template.rst gives the row and the cells, doc/dcvs.rst the DCVS gates, doc/detff.rst the
+flip-flop, doc/comparison.rst how each cell compares with its nearest kit cell, and
+signoff/pending lists every cell, figure and check that is not met yet.
 
 ## Commands
 
@@ -63,9 +64,9 @@ which signoff's rebuilt check holds them to.
 ## Block
 
 `make block` places and routes em_proof (block/proof.v), a small structural design of em_inv_1,
-em_conb_1, em_dcvs_xor2_1 and em_dcvs_mux2_1, with our own OpenROAD script block/flow.tcl. It reads the sky130hd platform's
-technology LEF where it lies under `$FLOW_HOME`, then lef/em7t.lef and the cells' LEF from
-build/lef. Four em7t rows of 52 sites get em_tap_1 at both ends and every 14 um along each
+em_conb_1, em_dcvs_xor2_1, em_dcvs_mux2_1 and two em_detff_1, with our own OpenROAD script
+block/flow.tcl. It reads the sky130hd platform's technology LEF where it lies under `$FLOW_HOME`,
+then lef/em7t.lef and the cells' LEF from build/lef. Five em7t rows of 52 sites get em_tap_1 at both ends and every 14 um along each
 pair of rows that shares an n-well, met1 rails under met4 straps, placed cells and em_fill_2
 and em_fill_1 in the gaps, and are routed on met1 to met4. block/stream.py then
 writes the GDS from the DEF with KLayout, taking each cell's layout from build/gds. The target
