@@ -273,7 +273,7 @@ emchar, four decks of two cells, --jobs 2   20.6 s, against 22.5 s for ngspice a
 `make lib` in CI                            see the lib stage in build/stages.txt
 ==========================================  ==============================================
 
-em_detff_1 is not drawn, so its own decks cannot be timed yet. We timed emchar instead on the
+Before em_detff_1 was drawn, we timed emchar on the
 schematic study netlist (benches/review/em_detff_1_study.spice, no wire resistance) with the
 card in benches/review/detff_card, as benches/review/detff_char_time.sh runs it (with the
 argument tt for one corner), pinned to two processors. Each run is one emchar call, timed once.
@@ -297,9 +297,16 @@ halve to 1 ps, because neighbouring setups of the falling data edge differ by up
 brackets widen before they halve. The two corners took about the same time in the first run,
 so em_detff_1 comes to about 19 minutes on two cores before any cost of extracted wire
 resistance, and with em_detff_dcvs_1 at about 1.4 times the devices the two flip-flops come to
-about 45 minutes, against the plan's 12 minutes for all 12 cells. The row budget:characterisation
-stays on signoff/pending until em_detff_1's own decks are timed and the characterisation fits
-the CI budget.
+about 45 minutes, against the plan's 12 minutes for all 12 cells.
+
+The drawn em_detff_1's extraction has 105 wiring resistors, and its decks run far slower than
+the schematic's. A trial ``make lib`` with every search, six jobs on six processors that other
+runs shared, took 23 minutes of wall time, and each em_detff_1 deck about 20 of them; the
+schematic's decks had taken 5 minutes a corner on two processors. The card therefore sets
+``constraints = false`` until the searches are checked and sped up, and its decks run leakage,
+the clock-to-Q tables and their power alone. With that card the lib stage of .ci/run took
+671.2 s on two cores for commit 84fe32c, five cells at two corners. The row
+budget:characterisation stays on signoff/pending until the searches run within the CI budget.
 
 The DCVS cells' decks were first run on 2026-12-20 from the schematics (cells/em_dcvs_xor2_1.cdl
 and cells/em_dcvs_mux2_1.cdl given as the netlists, so no wire resistance), one emchar call for

@@ -572,3 +572,103 @@ The review also swept both gates over the corners above, with loads of 0.5 fF to
 output and input ramps of 0.1 ns and 1.5 ns, and found every edge ending in the right state and
 no functional fault. Those sweeps ran outside the repository and are not kept, so their
 figures are not given here.
+
+Review of em_detff_1 as drawn
+-----------------------------
+
+The review was given the requirements of em_detff_1, doc/detff.rst, the schematic and the
+extraction of the drawn cell, and ran its own ngspice decks at tt, ss (1.60 V, 100 C) and at tt,
+ff, fs and sf at 100 C, at 1.80 V and 1.60 V and for ff at 1.95 V, with 2 fF to 110 fF on Q.
+The decks are kept in benches/review/detff_review, read build/extracted, and run with
+``cd benches/review/detff_review && ngspice -b DECK``. It found no functional fault. The deck of
+finding 43 was run again here on the netlist of commit 84fe32c, and overshoot_tt.sp gave the
+same peak of 2.328 V on X2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 27 27
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - A floating X is driven past VPWR when D moves against it
+     - breaks a requirement
+     - Open; a header next to X lowers it but does not remove it
+     - review:detff_x_overshoot, overshoot_*.sp
+   * - 44
+     - Charge shared onto a stored 1 shows only after extraction
+     - note
+     - None needed
+     - share_ext_*.sp; retention of the extraction, study.py round 5
+   * - 45
+     - D toggling during a held phase pulls a stored 0 down
+     - note
+     - None needed
+     - retain_*.sp, retain_long_*.sp
+   * - 46
+     - D near a closing edge leaves X at a mid level for the whole phase
+     - costs time
+     - Setup and hold searched under the test current
+     - model:em_detff_1_constraints, review:rising_hold_half_capture
+   * - 47
+     - The extraction is a third slower than the schematic
+     - costs time
+     - Not taken in this layout
+     - edges_ext_*.sp, edges_sch_*.sp; emcasc:spec:em_detff_1_delay
+   * - 48
+     - Two em_detff_1 in series race beyond about 100 ps of clock skew
+     - note
+     - The block's clock tree keeps skew below it
+     - skew_*.sp; block:piso4
+   * - 49
+     - The least clock pulses that leave X within 10% of its rail are 250 to 400 ps at ss
+     - note
+     - Pulse searches under the test current
+     - pulse_ss.sp; review:min_pulse_width
+
+43. A latch storing 0 (X high) when D rises 1 ns after the edge takes X1 to 2.232 V and X2 to
+    2.328 V at tt, 1.80 V, with X2 still at 2.067 V after 2 us (overshoot_tt.sp). At ff, 1.95 V
+    and 100 C the peaks are 2.439 and 2.522 V (overshoot_ff_hot_high.sp), and at ff, 1.80 V and
+    100 C X falls back through 1.95 V after 444 and 496 ns. N3's and N6's gates then sit above
+    the 1.95 V of the kit's 1.8 V devices, and the junction of P1's or P3's drain is forward
+    biased. The stored bit is not at risk, because a high X only turns N3 harder on. P1's drain
+    is X, so D's edge reaches X through P1's gate to drain capacitance. The study's inner_chosen
+    candidate,
+    with the header between X and P1, took the peak on the candidate netlist from 2.306 V to
+    2.099 V at tt and from 2.488 V to 2.246 V at ff, 1.95 V and 100 C, and held every latch to
+    20 us (``study.py --candidates inner_chosen,chosen``, round 6 of results.txt). It does not
+    bring X below 1.95 V, so the layout was not redrawn for it, and the row stays open.
+44. A latch storing 1 (X low) when D falls 1 ns after it closes shares S1P's charge with X: in
+    the extraction X1 went from -0.099 V to 0.112 V at ss and from 0.041 V to 0.164 V at ff and
+    100 C (share_ext_ss.sp, share_ext_ff_hot.sp), where the schematic, whose devices have no
+    diffusion areas, shows no step. N3 stays off, and every latch of the extraction held to 50 us
+    in study.py round 5.
+45. D toggling on a 2 ns period through a held phase pulls a stored 0 lower than D held
+    opposite: X1 at 500 ns was 1.773 V against 1.945 V at ff and 100 C, and after 10 us at 1 ns
+    toggles X1 reached 1.285 V with Q at 0.0117 V after the 1 uA pull, against a limit of 0.18 V
+    (retain_long_ff_hot_l1_0.sp). Every one of the 96 cases of retain_*.sp held for 500 ns.
+46. At ss with D rising 110 ps before CLK falls, L1 closed with X1 at 0.759 V and Q was 1.313 V
+    500 ns later, neither bit (midlevel_long_ss.sp). A dynamic latch cannot resolve a marginal
+    input, so a setup or hold limit must leave X at its rail, which the searches of
+    doc/plan_amendments.rst require through the test current. In em_proof, hold_0 takes D from
+    input pins through the DCVS gates, and no bench times that path yet.
+47. At ss with 10 fF, the extraction's clock-to-Q is 173 to 309 ps against 145 to 231 ps for
+    the schematic (edges_ext_ss.sp, edges_sch_ss.sp). The li1 columns that join the n and p
+    sides of Q1 and Q2 carry about 880 Ohm in the extraction (Rw79, Rw73). The cmp_detff bench
+    will judge the delay against dfxtp_1.
+48. Two extracted em_detff_1 in series, the second clocked late, took every bit with 0 to
+    100 ps of skew at every corner and failed from 150 ps at ff and 100 C with 0.1 ns ramps, from
+    200 ps at fs and sf, and from 300 ps at ss (skew_*.sp).
+49. At ss with 50 ps ramps, a high pulse storing 1 gave the right Q from 120 ps but left X1 at
+    0.713 V, and X1 was within 10% of its rail from 250 ps. The low pulses needed 400 ps
+    (pulse_ss.sp). emchar's pulse searches already require the latch to hold under the test
+    current.
+
+What held, in the same decks: every latch and bit held 500 ns with D held opposite or toggled
+(96 cases), the fs, 1.80 V, 100 C L1 storing 1 held 10 us with D toggling every 1 ns, two flip-flops
+in series took every bit with clock ramps of 0.1 to 1.5 ns (chain_*.sp), Q moved by at most
+0.097 V at edges where it should hold (edges_*.sp), 5 fF of coupling from a full-swing aggressor
+moved X by at most 10 mV (kick_*.sp), and a held state drew 1.7 to 71 nA from VPWR.

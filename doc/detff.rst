@@ -544,11 +544,10 @@ sf_hot_low      ≥ 100 000         50 000 < 100 000  ≥ 100 000         50 000
 ==============  ================  ================  ================  ================
 
 The least retention is therefore known only to lie between 50 and 100 us, because no sample was
-taken between them, and nothing was run past 100 us. At fs a stored 1 is lost through the
-header, and at ff and sf a stored 0 through N1 and the footer. At 50 us some latches were close
-to the limit. Q was 1.668 V against 1.620 V at fs_hot (L1 storing 1), and 0.133 V against
-0.160 V at sf_hot_low (L1 storing 0), from the run.log files under
-build/review/detff_design/chosen. A least retention of 50 us is above the 500 ns of
+taken between them, and nothing was run past 100 us. The latches that failed by 100 us stored 1
+at fs and 0 at ff and sf. At 50 us some latches were close to the limit. Q was 1.668 V against
+1.620 V at fs_hot (L1 storing 1), and 0.133 V against 0.160 V at sf_hot_low (L1 storing 0), in
+the run.log that study.py writes for each run under build/review/detff_design/chosen. A least retention of 50 us is above the 500 ns of
 retention_time and the 10 us of retention_time_goal (signoff/emcasc.limits.toml).
 
 Layout
@@ -596,9 +595,56 @@ ss         245.4 ps            286.6 ps            173.3 ps            309.4 ps 
 These are clock-to-Q times of the capture sequence above with 10 fF on Q, and the energy drawn
 from VPWR over its six edges. Against the schematic (124.9 to 165.4 ps at tt, 201.6 fJ) the
 wiring adds about a third to each delay and half again to the energy. Magic gives the cell
-11.53 fF of wiring capacitance. Of the capacitors in the extracted netlist, 3.16 fF touch CLK and
-2.61 fF CLKB, whose met1 rows run the length of
-the cell.
+11.53 fF of wiring capacitance. Of the capacitors in the extracted netlist, 3.16 fF touch CLK
+and 2.61 fF CLKB, whose met1 rows run the length of the cell.
+
+Models
+------
+
+cells/em_detff_1.toml is a flop card. emchar writes a statetable on CLK and D with rising (R)
+and falling (F) rows, one state IQ and Q = IQ, and a rising_edge and a falling_edge timing group
+from CLK to Q. The Verilog model captures on ``posedge CLK or negedge CLK``. Views written from
+the schematic, with the searches still on, were tried by hand: OpenSTA 3.1.0 read the Liberty
+with no warning and launched a path from each clock edge, Yosys read it with
+``read_liberty -lib`` (plain ``read_liberty`` stops, because a statetable cell has no
+function), and Icarus Verilog ran the model through 39 edges with no error. Yosys reads the
+model, but its ``proc`` refuses two edges on one signal, so the model is for simulation.
+signoff's liberty and logic checks read the committed views.
+
+The card sets ``constraints = false``, so emchar runs no setup, hold or pulse searches and the
+views carry clock-to-Q, power and leakage. The searches exist and ran once on the extraction in
+a trial ``make lib`` whose views were not kept; the row model:em_detff_1_constraints of
+signoff/pending holds them open.
+
+The clock-to-Q at 0.1 ns of clock slew and 10 fF, from the committed datasheet
+(doc/datasheets/em_detff_1.md), in ps:
+
+==========  ================  ================  ================  ================
+Corner      CLK rise, Q rise  CLK rise, Q fall  CLK fall, Q rise  CLK fall, Q fall
+==========  ================  ================  ================  ================
+tt          175.0             121.7             248.8             215.5
+ss          261.4             189.5             325.3             302.4
+==========  ================  ================  ================  ================
+
+signoff's arcs check simulates these tables again. study.py's capture run on the same extraction
+(After extraction, above) gives 13 to 16 ps less at tt, because its clock ramp runs 0 to 100% in
+0.1 ns where emchar's runs 20 to 80% in 0.1 ns. The falling edge is the slower at both
+corners. CLK presents 8.45 fF at tt, against 4.19 fF on D.
+
+Faults and block
+----------------
+
+Two [[fault]] entries of signoff/emcasc.toml patch copies of src/cells/detff.cpp and
+cells/em_detff_1.cdl alike, so that lvs still matches, and each copy must fail logic.
+
+- tests/faults/detff_n4_on_clk.patch gates N4 by CLK. With CLK high X2 and Y2 are joined and
+  float, and with CLK low N4 is off, so X2 cannot be pulled low.
+- tests/faults/detff_sn1_on_clkb.patch gates SN1 by CLKB. SP2 shares SN1's poly, so it moves
+  with it, and then L1 cannot take a 1 nor L2 a 0.
+
+In the signoff run of commit 84fe32c both were caught, by 8 of logic's 28 steps at tt each. The
+block em_proof (block/proof.v) passes the DCVS multiplexer's output through two em_detff_1 on
+both edges of its clk port, on five rows of 52 sites, and signoff's routed check passes it.
 
 Device count
 ------------
@@ -624,3 +670,8 @@ The operations run uses cells/em_detff_1.cdl, which has no diffusion areas, and 
 rounds of study.py use the candidate netlist with 0.29 um diffusions. The characterised setup,
 hold and pulse widths of the drawn cell, and their check by a second simulation, are not in this
 note.
+
+A review of the drawn cell (doc/design_review.rst, findings 43 to 49) found no functional fault.
+It found a floating X driven past VPWR when D moves against a stored 0, to 2.328 V at tt in the
+extraction, which stays open as review:detff_x_overshoot, because a header next to X lowers the
+peak but not below the 1.95 V of the kit's 1.8 V devices.

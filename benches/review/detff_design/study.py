@@ -32,6 +32,7 @@ CANDIDATES = {
     "xgate_l025_all_wide": {"subckt": "em_detff_1_xgate", "lsp": 0.25, "lsn": 0.25, "wp2": 0.775, "wn3": 0.54,
                             "wpm": 0.775, "wnm": 0.54},
     "chosen": {"subckt": "em_detff_1_xgate", "lsp": 0.25, "wp2": 0.775},
+    "inner_chosen": {"subckt": "em_detff_1_inner_header", "lsp": 0.25, "wp2": 0.775},
     "extracted": {"netlist": "build/extracted/em_detff_1.spice"},
     "schematic": {"netlist": "cells/em_detff_1.cdl"},
 }
@@ -48,6 +49,7 @@ CORNERS = {
     "ff_hot_low": ("ff", 1.60, 100),
     "fs_hot_low": ("fs", 1.60, 100),
     "sf_hot_low": ("sf", 1.60, 100),
+    "ff_hot_high": ("ff", 1.95, 100),
 }
 
 SAMPLES_NS = [50, 100, 200, 300, 400, 500, 600, 800, 1000, 1500, 2000, 3000, 5000, 10000, 20000, 50000,
@@ -88,12 +90,18 @@ def retention_deck(candidate, corner, latch, bit):
     measures = "\n".join(
         f"meas tran q_{sample} find v(q) at={1 + sample + 5}n\necho \"sample_ns = {sample} q = $&q_{sample}\""
         for sample in SAMPLES_NS)
+    peak = ""
+    if "netlist" not in CANDIDATES[candidate]:
+        node = "xff.x1" if latch == "L1" else "xff.x2"
+        peak = (f"meas tran x_peak max v({node}) from=2n to={SAMPLES_NS[-1]}n\n"
+                f"meas tran x_low min v({node}) from=2n to={SAMPLES_NS[-1]}n\n"
+                "echo \"x_peak = $&x_peak x_low = $&x_low\"\n")
     return (f"em_detff_1 {candidate} retention of {latch} storing {bit} at {corner}\n" + header(corner, candidate) +
             f"VVPWR VPWR 0 {{supply}}\nVCLK CLK 0 pwl({closes})\n"
             f"VD D 0 pwl(0 {stored} 2n {stored} 2.1n {opposite})\n" + instance(candidate) +
             f"CQ Q 0 5f\n{pull} pwl({' '.join(pulses)})\n"
             f".control\nset num_threads=1\noption noinit\ntran 10p {SAMPLES_NS[-1] + 10}n 0 1n\n"
-            f"{measures}\nquit\n.endc\n.end\n")
+            f"{measures}\n{peak}quit\n.endc\n.end\n")
 
 
 # CAPTURE SEQUENCE

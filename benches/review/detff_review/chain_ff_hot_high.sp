@@ -1,0 +1,18 @@
+em_detff_1 extracted, two flip-flops in series at ff 1.95 V 100 C against the clock ramp
+
+* CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
+.param supply=1.95
+.temp 100
+.csparam supply={supply}
+
+.include ../../../build/extracted/em_detff_1.spice
+.include chain.inc
+
+.control
+set num_threads=1
+option noinit
+.include chain.ctl
+quit
+.endc
+.end

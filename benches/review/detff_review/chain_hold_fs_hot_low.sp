@@ -1,0 +1,18 @@
+em_detff_1 extracted, two flip-flops in series, 500 ns hold after the last edge at fs 1.6 V 100 C
+
+* CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+.param supply=1.6
+.temp 100
+.csparam supply={supply}
+
+.include ../../../build/extracted/em_detff_1.spice
+.include chain_hold.inc
+
+.control
+set num_threads=1
+option noinit
+.include chain_hold.ctl
+quit
+.endc
+.end

@@ -1,0 +1,18 @@
+em_detff_1 extracted, clock-to-Q and held edges with 1.5 ns clock ramps at ss 1.6 V 100 C
+
+* CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ss
+.param supply=1.6
+.temp 100
+.csparam supply={supply}
+
+.include ../../../build/extracted/em_detff_1.spice
+.include edges_slow.inc
+
+.control
+set num_threads=1
+option noinit
+.include edges_slow.ctl
+quit
+.endc
+.end

@@ -1,0 +1,18 @@
+em_detff_1 extracted, an aggressor coupled to Q through a 500 ns held phase at fs 1.6 V 100 C
+
+* CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice fs
+.param supply=1.6
+.temp 100
+.csparam supply={supply}
+
+.include ../../../build/extracted/em_detff_1.spice
+.include kick.inc
+
+.control
+set num_threads=1
+option noinit
+.include kick.ctl
+quit
+.endc
+.end

@@ -1,0 +1,18 @@
+em_detff_1 extracted, X above the supply after D rises on a stored 0 at tt 1.8 V 25 C
+
+* CORNER
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param supply=1.8
+.temp 25
+.csparam supply={supply}
+
+.include ../../../build/extracted/em_detff_1.spice
+.include overshoot.inc
+
+.control
+set num_threads=1
+option noinit
+.include overshoot.ctl
+quit
+.endc
+.end
