@@ -553,8 +553,9 @@ retention_time and the 10 us of retention_time_goal (signoff/emcasc.limits.toml)
 Layout
 ------
 
-src/cells/detff.cpp draws the cell 18 sites wide (8.28 um by 2.38 um, 19.706 um2), against the
-20.0192 um2 of sky130_fd_sc_hd__dfxtp_1 that the locked area row allows. It holds two strips side
+src/cells/detff.cpp draws the cell 18 sites wide (8.28 um by 2.38 um, 19.706 um2 as lvs measured
+it in the signoff run of commit 84fe32c), against the 20.0192 um2 of sky130_fd_sc_hd__dfxtp_1
+that the locked area row allows. It holds two strips side
 by side.
 
 - The stage-1 strip holds both latches' first stages, with L1's nfets under L2's pfets (n: X1,
@@ -594,9 +595,10 @@ ss         245.4 ps            286.6 ps            173.3 ps            309.4 ps 
 
 These are clock-to-Q times of the capture sequence above with 10 fF on Q, and the energy drawn
 from VPWR over its six edges. Against the schematic (124.9 to 165.4 ps at tt, 201.6 fJ) the
-wiring adds about a third to each delay and half again to the energy. Magic gives the cell
-11.53 fF of wiring capacitance. Of the capacitors in the extracted netlist, 3.16 fF touch CLK
-and 2.61 fF CLKB, whose met1 rows run the length of the cell.
+wiring adds about a third to each delay and half again to the energy. In the signoff run of
+commit 84fe32c, pex gave the cell 11.53 fF of wiring capacitance. Of the capacitors in that
+extracted netlist, 3.16 fF touch CLK and 2.61 fF CLKB, whose met1 rows run the length of the
+cell.
 
 Models
 ------

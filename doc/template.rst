@@ -152,7 +152,8 @@ is therefore raised to 1.60 um (licon.9 above that band), and their p diffusion 
 1.725 um (psd.5a). Beside a cell whose edge is 1.245 um, nsdm and psdm meet in a step at the
 shared side edge without overlapping, and signoff's abutment check passes every pair and flip.
 
-em_detff_1 is 18 sites (19.706 um2), and doc/detff.rst describes it. It keeps the input band and
+em_detff_1 is 18 sites (19.706 um2 by lvs in the signoff run of commit 84fe32c), and
+doc/detff.rst describes it. It keeps the input band and
 the implant edge of the table above, with nfets of W 0.42 and 0.54 um and pfets of W 0.55 and
 0.775 um, two of them 0.25 um long. Its 12 gate contacts fill that band's one row of contacts.
 

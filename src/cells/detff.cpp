@@ -106,12 +106,10 @@ struct Drawing {
   // A horizontal met1 run on a row.
   void run(Coord row, Coord x0, Coord x1) { metal(std::min(x0, x1), row - line, std::max(x0, x1), row + line); }
 
-  // A gate contact in the band: the cut, its poly pad and its li, which may reach further
-  // down to liBottom or up to liTop (0 for neither).
+  // A gate contact in the band, narrow across the row, whose li may reach further down to
+  // liBottom or up to liTop (0 for neither).
   void gateContact(Coord x, Coord liBottom, Coord liTop) {
-    const Coord centre = Template::polyCutCentre();
-    const Box box = cell.cut("licon1", {x, centre});
-    poly(box.x0 - rules("licon.8"), box.y0 - rules("licon.8a"), box.x1 + rules("licon.8"), box.y1 + rules("licon.8a"));
+    const Box box = cell.contact(ContactKind::Poly, {x, Template::polyCutCentre()}, Axis::Vertical);
     const Coord bottom = liBottom > 0 ? std::min(liBottom, box.y0 - liEnclosure) : box.y0 - liEnclosure;
     li(box.x0, bottom, box.x1, std::max(liTop, box.y1 + liEnclosure));
   }

@@ -313,20 +313,22 @@ CellCard parseCard(const std::string& text, const std::string& source) {
       if (!value) fail(source, "flop.constraints is not true or false");
       card.flop.constraints = *value;
     }
-    const toml::array* slews = (*flop)["constraint_slew_ns"].as_array();
-    if (!card.flop.constraints && flop->get("constraint_slew_ns"))
+    if (card.flop.constraints) {
+      const toml::array* slews = (*flop)["constraint_slew_ns"].as_array();
+      if (!slews) fail(source, "flop has no list constraint_slew_ns");
+      for (const toml::node& node : *slews) {
+        auto value = node.value<double>();
+        if (!value || !std::isfinite(*value) || *value <= 0)
+          fail(source, "flop.constraint_slew_ns holds a value that is not a positive number");
+        if (!card.flop.constraintSlewNs.empty() && *value <= card.flop.constraintSlewNs.back())
+          fail(source, "flop.constraint_slew_ns does not increase");
+        card.flop.constraintSlewNs.push_back(*value);
+      }
+      if (card.flop.constraintSlewNs.size() != 3)
+        fail(source, "flop.constraint_slew_ns has " + std::to_string(card.flop.constraintSlewNs.size()) + " values, not 3");
+    } else if (flop->get("constraint_slew_ns")) {
       fail(source, "a flop with constraints = false has no constraint_slew_ns");
-    if (!slews && card.flop.constraints) fail(source, "flop has no list constraint_slew_ns");
-    for (const toml::node& node : slews ? *slews : toml::array{}) {
-      auto value = node.value<double>();
-      if (!value || !std::isfinite(*value) || *value <= 0)
-        fail(source, "flop.constraint_slew_ns holds a value that is not a positive number");
-      if (!card.flop.constraintSlewNs.empty() && *value <= card.flop.constraintSlewNs.back())
-        fail(source, "flop.constraint_slew_ns does not increase");
-      card.flop.constraintSlewNs.push_back(*value);
     }
-    if (card.flop.constraints && card.flop.constraintSlewNs.size() != 3)
-      fail(source, "flop.constraint_slew_ns has " + std::to_string(card.flop.constraintSlewNs.size()) + " values, not 3");
     if (card.inputs() != std::vector<std::string>{card.flop.clock, card.flop.data} &&
         card.inputs() != std::vector<std::string>{card.flop.data, card.flop.clock})
       fail(source, "a flop's inputs must be exactly its clock and its data");
