@@ -69,12 +69,15 @@ Energy                 charge from VPWR and VPB over the edge's window times vdd
                        final state's leakage over the window and, on an output's rise,
                        the load's CV²
 Pin capacitance        charge drawn from the input's source over each edge, over vdd, at
-                       the stated point
+                       the stated point, with every other input low (each partner high)
+                       or, where the input would then move no output, in the first state
+                       that lets it, counting up with the card's first pin as the most
+                       significant bit
 Leakage                vdd times the current from VPWR and VPB, in each legal input state
 =====================  ==================================================================
 
 Where several side states move an arc, each table entry takes the slowest delay, the largest
-slew and the largest energy among them. The datasheet's D is the slowest arc at its slower
+slew and the largest energy among them. Pin capacitance is read in the one side state given above, not the largest. The datasheet's D is the slowest arc at its slower
 output edge at the stated point.
 
 A measure that fails, a line that does not parse, a value printed twice, an ngspice error or
@@ -158,7 +161,8 @@ A window that moves the output lasts the ramp plus the settling time of the load
 that should not lasts the ramp and 0.5 ns. The clock-to-Q tables take one such transient a
 point, with D's ramp at the stated slew. The same transient gives the clock pin's energy while
 the output holds (step 3), the data pin's energy while the clock holds (steps 2 and 4) and the
-pin capacitances.
+pin capacitances. The clock's is taken at the measured edge of step 2, which stores 1, and the
+data's is the larger of steps 2 and 4 in the two decks, with the clock held low and held high.
 
 Setup and hold are searched at every pair of the three slews, clock against data, for both data
 edges and for both values that Q held before the edge. A reference transient with D set up and
@@ -199,8 +203,8 @@ min_pulse_width arc of the clock and as $width in the Verilog model, inside an i
 guard, because Yosys has no $width rule.
 
 Leakage is measured in the rising-edge deck in the four states of clock and data, each holding
-the bit that the clock's last edge stored (Q equals D), as the mean supply current over the last
-1 ns of a 5 ns transient.
+the bit that the clock's last edge stored (Q equals D), as the mean supply current from 3 to
+4 ns after that edge, which starts 1 ns into a 5 ns transient.
 
 Power and figures of merit
 --------------------------

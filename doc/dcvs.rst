@@ -129,6 +129,9 @@ tables and windows, and the datasheets in doc/datasheets state both loads beside
 OpenSTA 3.1.0 reads these tables but looks them up with the partner's load at zero, which
 `make related-load` shows on every `make check`, and the row sta:related_output_load keeps open.
 
+em_dcvs_xor2_1's A draws more charge with B high than with B low, the side state in which
+doc/characterisation.rst takes its pin capacitance.
+
 Against the kit
 ---------------
 

@@ -628,6 +628,12 @@ same peak of 2.328 V on X2.
      - note
      - Pulse searches under the test current
      - pulse_ss.sp; review:min_pulse_width
+   * - 50
+     - The documents omitted em_detff_1's level before its first edges and past retention, and
+       the side state of each pin capacitance
+     - note
+     - Sentences in detff.rst, characterisation.rst, dcvs.rst and the datasheets
+     - char_test.cpp's datasheet cases
 
 43. A latch storing 0 (X high) when D rises 1 ns after the edge takes X1 to 2.232 V and X2 to
     2.328 V at tt, 1.80 V, with X2 still at 2.067 V after 2 us (overshoot_tt.sp). At ff, 1.95 V

@@ -196,6 +196,12 @@ closes on D and Q follows Q2, and at a falling edge L1 closes on D and Q follows
 only at an edge. The paper (sections II and III) gives QOUT = Q1 while CLK is high, which would
 pass the open latch and let Q follow D.
 
+The cell is dynamic. Q is a logic level once each latch has been clocked since power-up, and
+only while each clock phase is shorter than the least retention time (Retention of the drawn
+sizes, below). Before that, or once a phase outlasts it, the closed latch's X can rest between
+the rails, Q with it, and the cell and the gates that Q drives draw far more than the leakage
+table.
+
 benches/review/detff_design/operations.sp runs the schematic at tt, 1.80 V and 25 C with 10 fF
 on Q, clock and data ramps of 0.1 ns and clock edges 4 ns apart. D moves 2 ns before each edge.
 The first edge stores 0 in L1 from a known state, and the rise at 14 ns leaves Q at 0, because a

@@ -152,13 +152,22 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
     const std::string slew = general(card.stated.slewNs) + " ns input slew";
     const std::string point = slew + (paired ? ", " : " and ") + loadsText(card, typical.figures.arcOutput);
 
-    // INPUT CAPACITANCE
-    if (paired)
-      out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << slew << ", "
-          << loadsText(card, card.outputPair->first) << ". The two inputs of a pair swing together, in opposite "
-          << "directions.\n\n";
+    // INPUT CAPACITANCE, in the side state that model.cpp and flop_model.cpp take
+    out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at ";
+    const bool sides = card.inputs().size() - card.pairs.size() > 1;
+    const std::string firstMoving = " or, where the pin would then move no output, in the first state counted up from "
+                                    "there that lets it.";
+    if (card.kind == CellKind::Flop)
+      out << point << ". " << card.flop.clock << "'s figures are taken at the edge that stores 1 (" << card.flop.data
+          << " high, " << card.flop.output << " rising from 0), and " << card.flop.data
+          << "'s are the larger of its edges with " << card.flop.clock << " held low and with it held high.";
+    else if (paired)
+      out << slew << ", " << loadsText(card, card.outputPair->first)
+          << ". The two inputs of a pair swing together, in opposite directions."
+          << (sides ? " Every other pair is held at 0 (true input low, complement high)" + firstMoving : "");
     else
-      out << "\n## Input capacitance\n\nCharge drawn from the input's source over its swing, at " << point << ".\n\n";
+      out << point << (sides ? ", with every other input low" + firstMoving : ".");
+    out << "\n\n";
     out << "| Pin | Corner | Rise (fF) | Fall (fF) |\n|---|---|---:|---:|\n";
     for (const auto& input : card.inputs())
       for (const auto& model : corners) {
@@ -284,7 +293,11 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
   }
 
   // LEAKAGE
-  out << "\n## Leakage\n\nPower drawn from the supplies with the inputs held, each output at its level.\n\n";
+  out << "\n## Leakage\n\n"
+      << (card.kind == CellKind::Flop
+              ? "Mean power from 3 to 4 ns after the clock edge that stored the state, with the inputs then held."
+              : "Power drawn from the supplies with the inputs held, each output at its level.")
+      << "\n\n";
   out << "| Inputs |";
   for (const auto& model : corners) out << " " << model.corner.name << " (nW) |";
   out << "\n|---|";

@@ -537,6 +537,7 @@ BOOST_AUTO_TEST_CASE(datasheet_states_the_figures) {
   BOOST_CHECK(has(text, "build/char/tt/em_inv_1/deck.sp"));
   BOOST_CHECK(has(text, "| PDP | fJ |"));
   BOOST_CHECK(has(text, "P·P·D"));
+  BOOST_CHECK(has(text, "over its swing, at 0.1 ns input slew and 10 fF load.\n"));
 }
 
 BOOST_AUTO_TEST_CASE(area_comes_from_the_lef_size) {
@@ -787,6 +788,8 @@ BOOST_AUTO_TEST_CASE(flop_views) {
   BOOST_CHECK(has(sheet, "## CLK to Q at the falling edge"));
   BOOST_CHECK(has(sheet, "| tt | 250.0 | 260.0 |"));
   BOOST_CHECK(has(sheet, "takes D at both edges of CLK"));
+  BOOST_CHECK(has(sheet, "CLK's figures are taken at the edge that stores 1 (D high, Q rising from 0)"));
+  BOOST_CHECK(has(sheet, "Mean power from 3 to 4 ns after the clock edge that stored the state"));
 }
 
 // A card may leave out the setup, hold and pulse searches; its decks, plan and views then
@@ -1247,6 +1250,8 @@ BOOST_AUTO_TEST_CASE(paired_views) {
   std::string sheet = datasheetText({model}, "emchar", "build/char/{corner}/{cell}/deck.sp");
   BOOST_CHECK(has(sheet, "build/char/tt/em_dcvs_xor2_1/X/deck.sp and build/char/tt/em_dcvs_xor2_1/XN/deck.sp"));
   BOOST_CHECK(has(sheet, "at 0.1 ns input slew, X at 10 fF with XN at 10 fF."));
+  BOOST_CHECK(has(sheet, "Every other pair is held at 0 (true input low, complement high) or, where the pin"));
+  BOOST_CHECK(has(sheet, "Power drawn from the supplies with the inputs held, each output at its level."));
   BOOST_CHECK(has(sheet, "XN at each of 0.5, 10, 60 fF, the third index of the Liberty tables"));
   BOOST_CHECK(has(sheet, "Delay, output rising (ps), XN at 60 fF at tt"));
   BOOST_CHECK(has(sheet, "Energy, output rising (fJ), XN at 10 fF at tt"));

@@ -31,7 +31,7 @@ Every figure below was measured by emchar in the deck of its corner, on the netl
 
 ## Input capacitance
 
-Charge drawn from the input's source over its swing, at 0.1 ns input slew, X at 10 fF with XN at 10 fF. The two inputs of a pair swing together, in opposite directions.
+Charge drawn from the input's source over its swing, at 0.1 ns input slew, X at 10 fF with XN at 10 fF. The two inputs of a pair swing together, in opposite directions. Every other pair is held at 0 (true input low, complement high) or, where the pin would then move no output, in the first state counted up from there that lets it.
 
 | Pin | Corner | Rise (fF) | Fall (fF) |
 |---|---|---:|---:|

@@ -26,7 +26,7 @@ Every figure below was measured by emchar in the deck of its corner, on the netl
 
 ## Input capacitance
 
-Charge drawn from the input's source over its swing, at 0.1 ns input slew and 10 fF load.
+Charge drawn from the input's source over its swing, at 0.1 ns input slew and 10 fF load. CLK's figures are taken at the edge that stores 1 (D high, Q rising from 0), and D's are the larger of its edges with CLK held low and with it held high.
 
 | Pin | Corner | Rise (fF) | Fall (fF) |
 |---|---|---:|---:|
@@ -346,7 +346,7 @@ Energy, output falling (fJ) at ss (build/char/ss/em_detff_1/rise/deck.sp and bui
 
 ## Leakage
 
-Power drawn from the supplies with the inputs held, each output at its level.
+Mean power from 3 to 4 ns after the clock edge that stored the state, with the inputs then held.
 
 | Inputs | tt (nW) | ss (nW) |
 |---|---:|---:|
