@@ -77,8 +77,9 @@ Leakage                vdd times the current from VPWR and VPB, in each legal in
 =====================  ==================================================================
 
 Where several side states move an arc, each table entry takes the slowest delay, the largest
-slew and the largest energy among them. Pin capacitance is read in the one side state given above, not the largest. The datasheet's D is the slowest arc at its slower
-output edge at the stated point.
+slew and the largest energy among them. Pin capacitance is read in the one side state given
+above, not the largest. The datasheet's D is the slowest arc at its slower output edge at the
+stated point.
 
 A measure that fails, a line that does not parse, a value printed twice, an ngspice error or
 time-step failure, a deck that ends before its last line, a non-zero exit of ngspice, an output
