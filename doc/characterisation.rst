@@ -162,8 +162,9 @@ A window that moves the output lasts the ramp plus the settling time of the load
 that should not lasts the ramp and 0.5 ns. The clock-to-Q tables take one such transient a
 point, with D's ramp at the stated slew. The same transient gives the clock pin's energy while
 the output holds (step 3), the data pin's energy while the clock holds (steps 2 and 4) and the
-pin capacitances. The clock's is taken at the measured edge of step 2, which stores 1, and the
-data's is the larger of steps 2 and 4 in the two decks, with the clock held low and held high.
+pin capacitances. The clock's is taken at the measured edge of step 2, which stores 1. The
+data's rise is taken in step 2 and its fall in step 4, each the larger of the two decks, in which
+the clock is held low and held high.
 
 Setup and hold are searched at every pair of the three slews, clock against data, for both data
 edges and for both values that Q held before the edge. A reference transient with D set up and

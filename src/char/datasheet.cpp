@@ -295,8 +295,9 @@ std::string datasheetText(const std::vector<CellModel>& corners, const std::stri
   // LEAKAGE
   out << "\n## Leakage\n\n"
       << (card.kind == CellKind::Flop
-              ? "Mean power from 3 to 4 ns after the clock edge that stored the state, with the inputs then held."
-              : "Power drawn from the supplies with the inputs held, each output at its level.")
+              ? "Mean power from " + general(flopLeakageFromNs) + " to " + general(flopLeakageToNs) +
+                    " ns after the clock edge that stored the state, with the inputs then held."
+              : std::string("Power drawn from the supplies with the inputs held, each output at its level."))
       << "\n\n";
   out << "| Inputs |";
   for (const auto& model : corners) out << " " << model.corner.name << " (nW) |";

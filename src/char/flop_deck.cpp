@@ -154,20 +154,23 @@ class FlopDeck {
     out_ << "\n* LEAKAGE, each state just stored by a clock edge\n";
     out_ << "alter c" << lower(card_.flop.output) << " = " << deckNumber(card_.stated.loadPf * 1e-12) << "\n";
     const double ramp = card_.stated.slewNs / slewShare * 1e-9;
+    const std::string edge = deckNumber(flopLeakageEdgeNs * 1e-9);
+    const std::string from = deckNumber((flopLeakageEdgeNs + flopLeakageFromNs) * 1e-9);
+    const std::string end = deckNumber((flopLeakageEdgeNs + flopLeakageToNs) * 1e-9);
     for (std::size_t state = 0; state < plan_.leakage.size(); ++state) {
       bool clock = plan_.leakage[state].inputs.at(card_.flop.clock);
       bool data = plan_.leakage[state].inputs.at(card_.flop.data);
       std::string before = clock ? "0" : deckNumber(vdd_);
       std::string after = clock ? deckNumber(vdd_) : "0";
       std::string level = data ? deckNumber(vdd_) : "0";
-      out_ << "let t_end = 5e-09\n";
+      out_ << "let t_end = " << end << "\n";
       pads();
-      out_ << pwl(clockSource(), {{"0", before}, {"1e-09", before}, {deckNumber(1e-9 + ramp), after}});
+      out_ << pwl(clockSource(), {{"0", before}, {edge, before}, {deckNumber(flopLeakageEdgeNs * 1e-9 + ramp), after}});
       out_ << pwl(dataSource(), {{"0", level}});
-      out_ << "tran " << deckNumber(card_.grid.maxStepNs * 1e-9) << " 5e-09 0 " << deckNumber(card_.grid.maxStepNs * 1e-9) << "\n";
+      out_ << "tran " << deckNumber(card_.grid.maxStepNs * 1e-9) << " " << end << " 0 " << deckNumber(card_.grid.maxStepNs * 1e-9) << "\n";
       out_ << "let supply = " << power_ << (nwell_.empty() ? "" : " + " + nwell_) << "\n";
-      out_ << "meas tran leak avg supply from=4e-09 to=5e-09\n";
-      out_ << "meas tran level find " << output_ << " at=5e-09\n";
+      out_ << "meas tran leak avg supply from=" << from << " to=" << end << "\n";
+      out_ << "meas tran level find " << output_ << " at=" << end << "\n";
       out_ << "echo \"emchar l " << state << " i $&leak\"\n";
       out_ << "echo \"emchar l " << state << " o " << card_.flop.output << " $&level\"\n";
       out_ << "destroy all\n";

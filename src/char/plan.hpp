@@ -107,6 +107,12 @@ constexpr double pulseStartNs = 0.3;  // where pulse-width searches start
 constexpr double presetPulseNs = 1.0;  // the wide pulse that stores a known bit
 constexpr std::size_t flopPwlPoints = 19;
 
+// A flop's leakage is the mean supply power over a window after the clock edge that stores the
+// state, to the transient's end.
+constexpr double flopLeakageEdgeNs = 1.0;
+constexpr double flopLeakageFromNs = 3.0;  // after the edge
+constexpr double flopLeakageToNs = 4.0;
+
 // A search judges the output's 50% crossing at a fixed time, which a 5 ps step gives to within
 // 0.1 ps; the tables keep the finer step, for their slews. Like the tables' step it is kept off
 // the round value, at which ngspice stopped at the end of some transients.
